@@ -1,0 +1,48 @@
+mimtally bias: reference diode, power-down and wake-up
+
+.include ../cells/bias.spice
+
+.param tpd = 2u
+
+vdda vdda 0 {vdd}
+vss vss 0 0
+vpd pd 0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0)
+
+* sensor reference mirror on its own supply
+vsen vsen 0 1.8
+isen nsen 0 2u
+xsen1 nsen nsen vsen vsen sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsen2 irefm nsen vsen vsen sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+viref irefm iref 0
+
+xdut vdda vss iref pd nbias bias
+
+* ota tail (20 ua) and second-stage (40 ua) sinks
+vload nload 0 0.5
+xtail nload nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xstage nload nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+cwire nbias 0 50f
+
+.control
+set num_threads=1
+tran 1n 5u 0 2n
+linearize v(nbias) v(iref) i(vdda) i(viref)
+
+* power-down current, last microsecond before the release
+let window = time ge 1u and time lt 2u
+let ipd = (i(viref) - i(vdda)) * window
+let bias_pd_na = mean(ipd) / mean(window) * 1e9
+
+* final values and the last time nbias is 1 mV off
+let last = length(time) - 1
+let nbias_v = v(nbias)[last]
+let iref_pin_v = v(iref)[last]
+let off = abs(v(nbias) - nbias_v) gt 1m
+let bias_settle_us = (vecmax(off * time) - 2u) * 1e6
+
+echo "nbias_v = $&nbias_v"
+echo "iref_pin_v = $&iref_pin_v"
+echo "bias_settle_us = $&bias_settle_us"
+echo "bias_pd_na = $&bias_pd_na"
+.endc
+.end

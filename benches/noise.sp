@@ -1,0 +1,53 @@
+mimtally noise: charge noise referred to pdin, estimated from .noise with no packet events
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../cells/bias.spice
+.include ../cells/core.spice
+.include ../cells/comparator.spice
+
+vdda vdda 0 {vdd}
+
+* references through 1 kohm with 10 pF; their resistors' noise is part of the estimate
+vmid_source vmid_s 0 0.9
+rmid vmid_s vmid 1k
+cmid vmid 0 10p
+vrefp_source vrefp_s 0 1.2
+rrefp vrefp_s vrefp 1k
+crefp vrefp 0 10p
+vrefn_source vrefn_s 0 0.6
+rrefn vrefn_s vrefn 1k
+crefn vrefn 0 10p
+
+vmirror vmirror 0 1.8
+ireference mirror_gate 0 2u
+xmirror_in mirror_gate mirror_gate vmirror vmirror sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror_out iref mirror_gate vmirror vmirror sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias vdda 0 iref 0 nbias bias
+
+* integrating, every packet switch open, reset switch open
+xcore vdda 0 vmid vrefp vrefn s va nbias 0 0 0 0 0 0 0 core
+* a dc path for s that holds the dark current at every corner; noiseless, since it is not part of the circuit
+rdc va s 10meg noisy=0
+
+* photodiode: the signal source beside its junction; the adc input and both comparators on va
+iphoto 0 s dc 0 ac 1
+xphoto 0 s sky130_fd_pr__diode_pw2nd_05v5 area=527 perim=92
+xadc va 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+vstrobe strobe 0 0
+xup vdda 0 strobe 0 va vrefp up comparator
+xdn vdda 0 strobe 0 vrefn va dn comparator
+xup_load up 0 0 vdda vdda up_logic sky130_fd_sc_hd__buf_2
+xdn_load dn 0 0 vdda vdda dn_logic sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+* band: 100 kHz, a few clocks of correlation, to 1 GHz, past every pole of the loop
+noise v(va) iphoto dec 20 100k 1g
+setplot noise2
+let va_noise_v = onoise_total
+* charge on cf that the residue reads: vn times cf, with cf at its nominal 400 fF
+let qn_e = va_noise_v * 400e-15 / 1.602e-19
+let va_noise_uv = va_noise_v * 1e6
+echo "va_noise_uv = $&va_noise_uv"
+echo "qn_e = $&qn_e"
+.endc
+.end

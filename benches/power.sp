@@ -1,0 +1,37 @@
+mimtally power: active vdda power at 60 nA, and vdda plus iref current in power-down
+.include column.spice
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* 10 us in power-down with the clock running, then release and 20 counted clocks
+vclk clk_src 0 pulse(0 {vddd} 0 1n 1n 249n 500n)
+vpd pd_src 0 pwl(0 0 5n 0 6n {vddd} 10.1u {vddd} 10.101u 0)
+
+* 60 nA from ready on
+vsense pdin photodiode 0
+iphoto photodiode 0 pwl(0 0 11.75u 0 11.76u 60n)
+xphoto 0 photodiode sky130_fd_pr__diode_pw2nd_05v5 area=527 perim=92
+
+xcolumn vdda vddd 0 clk_src pd_src pdin va clk pd up dn rst dump_up dump_dn column
+
+.include controller.spice
+
+.control
+set num_threads=1
+save vdda vdda#branch v.xcolumn.viref_sense#branch ready count0 count1 count2
+tran 5n 23u
+
+* power-down: the last 2 us of 10 us
+meas tran vdda_pd_current avg vdda#branch from=8u to=10u
+meas tran iref_pd_current avg v.xcolumn.viref_sense#branch from=8u to=10u
+let pd_ua = (-vdda_pd_current + iref_pd_current) * 1e6
+echo "pd_ua = $&pd_ua"
+
+* active: 20 clocks after ready, counting
+meas tran vdda_active_current avg vdda#branch from=12.75u to=22.75u
+meas tran vdda_volts find v(vdda) at=12.75u
+let active_uw = -vdda_active_current * vdda_volts * 1e6
+echo "active_uw = $&active_uw"
+.endc
+.end
