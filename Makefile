@@ -1,0 +1,53 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/mimtally.toml
+BUILD := build
+VVP := $(BUILD)/rtl/controller.vvp $(BUILD)/rtl/controller_x2.vvp
+
+.PHONY: all rtl rtl-test pytest signoff test ramp tables clean
+
+all: rtl
+
+rtl: $(VVP)
+
+$(BUILD)/rtl/controller.vvp: rtl/controller.sv rtl/controller_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s controller_cosim rtl/controller.sv rtl/controller_cosim.sv
+
+# one icarus run serves both columns of the step bench
+$(BUILD)/rtl/controller_x2.vvp: rtl/controller.sv rtl/controller_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s controller_cosim -P controller_cosim.COLUMNS=2 rtl/controller.sv rtl/controller_cosim.sv
+
+$(BUILD)/rtl/controller_tb.vvp: rtl/controller.sv tests/rtl/controller_tb.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s controller_tb rtl/controller.sv tests/rtl/controller_tb.sv
+
+rtl-test: $(BUILD)/rtl/controller_tb.vvp
+	vvp -n $< | tee $(BUILD)/rtl/controller_tb.log
+	grep -q '^controller_tb: PASS$$' $(BUILD)/rtl/controller_tb.log
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/, then the open items; SIGNOFF FAIL or ERROR fails make
+signoff: rtl
+	@status=0; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+test: rtl rtl-test pytest signoff
+
+# whole-circuit ramp at typical, with its plot
+ramp: rtl
+	$(SIGNOFF) sim $(CONFIG) ramp --corner tt
+	$(PYTHON) scripts/plot_ramp.py $(BUILD)/signoff/mimtally.sim.ramp/spec/ramp/tt doc/ramp_tt.png
+
+tables:
+	$(PYTHON) sizing/gmid.py
+
+clean:
+	rm -rf $(BUILD)
