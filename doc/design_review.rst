@@ -1,0 +1,169 @@
+Design review
+=============
+
+The plan of Mimtally was reviewed before any design work, by reading and hand arithmetic.
+Each finding below came with a failing case. The table gives the fix that the plan took and
+the run that now covers it. Every run named here is a bench of ``signoff run
+signoff/mimtally.toml`` on the schematic (kind models, corners tt, ss_cold, ss_hot and ff_hot),
+unless a later stage is named. Figures are in the README's table of results.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A down step from reset: an unsigned count clears to 0 and saturates there, so the
+       reversed-current step moves a packet with no count step and disc is about 100%.
+     - serious
+     - The count is 10-bit two's complement from -512 to +511, saturating at both ends with a
+       sticky ovf.
+     - step bench, down instance (disc, disc_mismatch); the controller's short Icarus run
+       (``make rtl-test``) counts down from reset and saturates at both ends. The full logic
+       bench is stage 3.
+   * - 2
+     - The strobe on the edge that ends the dump lets 10 mV of comparator kickback reach S and
+       stay on Cp: 0.8% of a packet a comparator.
+     - serious
+     - phases raises the strobe at least 5 ns after the dump switches open.
+     - step bench, row strobe_margin (measured at the transmission-gate gates in the packet
+       network), every corner; phases bench, every corner.
+   * - 3
+     - The packet-error budget sums to 2.0 to 2.6%.
+     - serious
+     - Cp = Cf = 400 fF, OTA offset at most 2.4 mV, gain at least 80 dB, loop bandwidth at
+       least 7 MHz at ss_hot, random terms in quadrature.
+     - ota bench (rows ota_gain, ota_offset), loop bench (loop_bw), step bench (disc) at every
+       corner; disc_mismatch, 25 samples at ss_cold and ss_hot.
+   * - 4
+     - Headroom at slow transistors, 1.62 V and low capacitance: va reaches 1.43 V.
+     - serious
+     - Cf = 400 fF, the plate-A kick kept at 25 mV, va from 0.40 to 1.40 V.
+     - ramp bench, row headroom (va, S and both plates), every corner. The cap-low crossing is
+       stage 2.
+   * - 5
+     - Dark current of 3.7 nA at 125 C is missed by a model of gain, bandwidth, ratio, offset
+       and noise, and va drifts after rst falls, so it cannot be judged after ready.
+     - serious
+     - The model takes the dark current and the first residue from the transistors; wake
+       judges va while rst is still high.
+     - wake bench, every corner (va is judged up to 5 ns before rst falls). The model rows are
+       stage 3.
+   * - 6
+     - In power-down nbias is pulled to vss while iref still flows, and a vdda-only figure
+       does not see it.
+     - serious
+     - The iref path opens in power-down; pd_ua counts vdda and iref.
+     - power bench (pd_current at ff_hot), through a sense source at the iref pin; wake bench
+       prints the iref pin's recovery.
+   * - 7
+     - A reset switch of 2 to 30 kohm adds lag at the reset loop's crossover: 39 to 44 deg.
+     - serious
+     - At least 57 deg with an ideal short, and the reset switch under 300 ohm or over 100 kohm
+       at every corner.
+     - loop bench, pm_reset with the real switch and row reset_switch, every corner; the ota
+       bench prints the ideal-short margin.
+   * - 8
+     - CI time of about 190 CPU-minutes.
+     - serious
+     - Ramp at most 3 min, step at most 30 s a run, faults aimed at short rows, CPU time of
+       every bench measured.
+     - the CPU time of every bench and of CI in the README. The step bench takes 44 s, over
+       its 30 s.
+   * - 9
+     - The residue sampled at the falling edge sees the comparators' reset kick.
+     - minor
+     - Residue read 5 ns before the falling edge.
+     - ramp and step measurement scripts (a test checks the sample instant).
+   * - 10
+     - dump_up changes at the falling edge while the window opens 3 ns later, so a switch can
+       close on the old request.
+     - minor
+     - The dump window opens at least 10 ns after the falling edge; bridge delays under 1 ns.
+     - step bench, row window_margin at the switch gates, every corner; ramp miscount at
+       ff_hot.
+   * - 11
+     - Settling to 0.05% needs 242 ns at 5 MHz, more than the window.
+     - minor
+     - Loop bandwidth at least 7 MHz at ss_hot.
+     - loop bench, row loop_bw, every corner; step bench.
+   * - 12
+     - About 464 e- of noise at Cc = 0.5 pF; the vmid network adds 55 e-.
+     - minor
+     - Cc at least 1.2 pF; the band is stated.
+     - noise bench (stretch row), tt, 100 kHz to 1 GHz, reference resistors included.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - No.
+     - Case
+     - Outcome
+   * - 1
+     - Plate A's parasitic makes up packets larger than down packets by Cpar_A Vs, which no Cf
+       can centre once layout adds to it.
+     - Held. With the estimated plate-A load alone (4 fF of wire and three transmission gates)
+       the step bench at tt gave 2.55% for the up step and 0.19% for the down step. The packet
+       network now holds a dummy copy of plate A's wire and switch load, precharged to vrefn
+       and joined to S with plate A, so it takes Cpar_A Vs back out of every up packet. The
+       same run then gave 0.32% and 0.19%. The dummy is matched to plate A again after
+       extraction (stage 2). vrefn is therefore a port of packet and core.
+   * - 2
+     - A miscount taken clock by clock reads zero when a comparator is dead or a leak inside
+       the core adds charge.
+     - Held for the clock-by-clock figure. The ramp's miscount compares the total count since
+       ready with round(Q/(Cf Vs) - (lambda - lambda0)) at every clock, where Q is the charge
+       that the photodiode source and junction took from S (a sense source in series with
+       both) and Cf is the kit MIM's value at the corner, from a replica in the deck. The
+       clock-by-clock figure is printed beside it as miscount_step. Tests with a dead up
+       comparator and a 5 nA leak in the core fail the total figure.
+
+Changes to the plan found in stage 1
+------------------------------------
+
+OTA input capacitance
+  The OTA with a 100 um2 input pair and cascodes puts 296 to 329 fF on S (ota bench), not the
+  200 fF of the plan, so the feedback factor with Cp on S is about 0.235. The loop bandwidth
+  row is still met at every corner.
+
+OTA current
+  Cascodes were added for 80 dB at ff_hot, and the 7 MHz loop bandwidth at ss_hot then needs
+  82 uA. The active power row is still met (power bench).
+
+OTA output in power-down
+  The OTA's first cut pulled its output to vdda in power-down. With rst high the reset switch
+  joins va to S and the park switch holds S at vmid, so that pull-up would draw current through
+  both (found by reading the netlists, not simulated). The OTA now leaves its output to the
+  core; the power bench then gave 0.23 uA at ff_hot.
+
+Controller in co-simulation
+  Icarus runs once in an ngspice process, so the step bench, with two columns, builds the
+  d_cosim wrapper with two controllers (parameter COLUMNS). The two share the up column's clk
+  and pd, since d_cosim loses inputs queued behind an output of the other controller.
+
+Step bench stimulus
+  The first residue after reset moves by up to a third of a packet over the corners, and the
+  increment a clock by 11% either way with the capacitors. With 60 nA from ready alone the
+  step could land on the last of six clocks. The bench therefore adds half a packet before the
+  first sample, and the clock starts high, so that a falling edge comes while pd is high.
+
+Loop bench
+  The core is split into the OTA and core_network, so that the loop bench can open the loop
+  at the OTA's output with Tian's double injection while every other part of the core stays
+  in place.
+
+Solver tolerance
+  The whole-circuit benches run at ngspice's default reltol. With a first-cut OTA, disc at tt
+  moved from 2.183% at reltol 1e-4 to 2.181% at 1e-3, and the default runs in two thirds of the
+  time. The comparator and OTA benches resolve 1 mV decisions and set their own tighter reltol.
