@@ -26,6 +26,13 @@ module controller_tb;
         end
     endtask
 
+    task automatic expect_dump(input string what, input logic up_expected, input logic dn_expected);
+        if (dump_up !== up_expected || dump_dn !== dn_expected) begin
+            $display("FAIL dump %s: dump_up %b dump_dn %b", what, dump_up, dump_dn);
+            failures++;
+        end
+    endtask
+
     // one decision, registered at the next falling edge
     task automatic decide(input logic up_value, input logic dn_value);
         @(posedge clk);
@@ -55,33 +62,21 @@ module controller_tb;
         // both signs
         decide(1'b1, 1'b0);
         expect_state("count up", 1'b0, 1'b1, 1, 1'b0);
-        if (dump_up !== 1'b1 || dump_dn !== 1'b0) begin
-            $display("FAIL dump after up");
-            failures++;
-        end
+        expect_dump("after up", 1'b1, 1'b0);
         decide(1'b0, 1'b1);
         decide(1'b0, 1'b1);
         expect_state("count down", 1'b0, 1'b1, -1, 1'b0);
-        if (dump_up !== 1'b0 || dump_dn !== 1'b1) begin
-            $display("FAIL dump after dn");
-            failures++;
-        end
+        expect_dump("after dn", 1'b0, 1'b1);
         decide(1'b1, 1'b1);
         expect_state("both high", 1'b0, 1'b1, -1, 1'b0);
-        if (dump_up !== 1'b0 || dump_dn !== 1'b0) begin
-            $display("FAIL dump with both high");
-            failures++;
-        end
+        expect_dump("with both high", 1'b0, 1'b0);
 
         // saturation at the bottom, then at the top
         repeat (511) decide(1'b0, 1'b1);
         expect_state("at -512", 1'b0, 1'b1, -512, 1'b0);
         decide(1'b0, 1'b1);
         expect_state("below -512", 1'b0, 1'b1, -512, 1'b1);
-        if (dump_dn !== 1'b1) begin
-            $display("FAIL packet must still move when saturated");
-            failures++;
-        end
+        expect_dump("when saturated low: the packet must still move", 1'b0, 1'b1);
         repeat (1023) decide(1'b1, 1'b0);
         expect_state("at +511", 1'b0, 1'b1, 511, 1'b1);
         decide(1'b1, 1'b0);
