@@ -75,7 +75,7 @@ Findings on the plan
      - serious
      - Ramp at most 3 min, step at most 30 s a run, faults aimed at short rows, CPU time of
        every bench measured.
-     - the CPU time of every bench and of CI in the README. The step bench takes 44 s, over
+     - the CPU time of every bench and of CI in the README. The step bench takes 35 s, over
        its 30 s.
    * - 9
      - The residue sampled at the falling edge sees the comparators' reset kick.

@@ -13,4 +13,5 @@ ngspice limits its time step to the print step when no limit is given, so 0.2 ns
 Fix
 ---
 The whole-circuit decks print every 10 ns (5 ns for wake and power) and run at the default
-reltol. The step bench now takes about 33 s of CPU, still 3 s over, as the README lists.
+reltol. The step bench now takes 33 to 44 s of CPU (35 s in the run that the README names), still
+over, as the README lists.

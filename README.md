@@ -49,7 +49,7 @@ with up and dn both high nothing moves and nothing is counted.
 Every figure below comes from the schematic (transistors with junction areas and estimated
 wire loads, no layout), from one `signoff run signoff/mimtally.toml` over the corners tt
 (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
-That run is `.ci/run` on a clean clone of commit 32b7c57, with an empty HOME. The bench
+That run is `.ci/run` on a clean clone of commit babf6e3, with an empty HOME. The bench
 that made each figure is named in its row. Rows of the specification come first (count_typ to
 noise), then the project's own rows.
 
@@ -116,8 +116,8 @@ thread.
 
 | Bench | What it runs | Figures | CPU at tt |
 |---|---|---|---|
-| ramp | the whole circuit, 0 to 60 nA over 100 clocks after ready | miscount, miscount_step, headroom_v | 123 to 228 s |
-| step | two columns with 60 nA out of and into S, six clocks after ready | disc_pct (worse of disc_up_pct and disc_dn_pct), strobe_margin_ns, window_margin_ns | 44 s |
+| ramp | the whole circuit, 0 to 60 nA over 100 clocks after ready | miscount, miscount_step, headroom_v | 118 s |
+| step | two columns with 60 nA out of and into S, six clocks after ready | disc_pct (worse of disc_up_pct and disc_dn_pct), strobe_margin_ns, window_margin_ns | 35 s |
 | loop | AC loop gain at the OTA output by Tian's double injection: Cp off S, Cp on S, reset switch closed | pm_deg, pm_reset_deg, loop_bw_mhz, reset_switch_ohm | 5 s |
 | wake | 3 us of power-down, then release | wake_us, bias_settle_us, va_settle_us, iref_settle_us | 21 s |
 | power | 10 us of power-down with the clock running, then 20 clocks at 60 nA | pd_ua, active_uw | 53 s |
@@ -127,12 +127,14 @@ thread.
 | phases | phases with estimated loads through up, down, both and reset cycles | t_no_ns, strobe_margin_ns, window_margin_ns, phases_overlap | 27 s |
 | bias | bias with the OTA's sinks as load | nbias_v, bias_settle_us, bias_pd_na | 2 s |
 
-The step bench is over its 30 s budget: it simulates two whole columns of about 300 devices
-each for eleven clocks, four of which are the reset that the controller requires. Five runs
-of the ramp with the same deck and seed took 123 to 228 s of CPU on this machine, so it is at
-times over its 3 minutes; the spread comes from the machine, not the deck. The whole of
-`.ci/run`, with 25 mismatch samples of the step bench at ss_cold and ss_hot, took 613 s on
-8 cores (78 CPU minutes).
+The ramp and step times are from `signoff sim` runs at tt on a clean clone of commit babf6e3;
+the other benches' times are from earlier runs of the same decks. The step bench is over its
+30 s budget: it simulates two whole columns of about 300 devices each for eleven clocks, four
+of which are the reset that the controller requires. The ramp took 118 s here, and five
+earlier runs of the same deck and seed took 123 to 228 s, so it is at times over its
+3 minutes; the spread comes from the machine, not the deck. The whole of `.ci/run`, with 25
+mismatch samples of the step bench at ss_cold and ss_hot, took 359 s of wall time on 8 cores
+(the run that the Results name; an earlier run of the same benches took 613 s).
 
 A sample instant is 5 ns before each falling edge of clk after ready, where λ pairs with the
 count before that edge. The ramp's miscount compares the total count since ready with
