@@ -126,8 +126,9 @@ Cases of the second review
        ready with round(Q/(Cf Vs) - (lambda - lambda0)) at every clock, where Q is the charge
        that the photodiode source and junction took from S (a sense source in series with
        both) and Cf is the kit MIM's value at the corner, from a replica in the deck. The
-       clock-by-clock figure is printed beside it as miscount_step. Tests with a dead up
-       comparator and a 5 nA leak in the core fail the total figure.
+       clock-by-clock figure is printed beside it as miscount_step. Pytest cases on synthetic
+       waveforms with a dead up comparator and with a 5 nA leak in the core fail the total
+       figure; neither case was run on the transistors.
 
 Changes to the plan found in stage 1
 ------------------------------------
