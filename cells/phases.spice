@@ -2,6 +2,9 @@
 
 * logic pfets are l 0.25 throughout, because at l 0.15 an off pfet_01v8 leaks about 0.2 ua per um
 * at ff and 125 c, which took this cell to 4 ua in power-down
+* logic sizes: pfet 0.84 against nfet 0.42 for about equal edges, the stacked nfets of
+* two-input nands 0.84 and of three-input nands 1.26; the clock-gate inverter is doubled, as
+* it feeds three gates, and so are the window nor's three stacked pfets
 
 * clock gate
 xpdinvp pd_b pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -101,6 +104,7 @@ xasoutp p_as as_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0
 xasoutn p_as as_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * down dump
+* one and a half times the logic size, as this nand drives two output drivers (p_am, p_bs)
 xamnandp1 am_b window vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xamnandp2 am_b dn_req vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xamnandn1 am_b window amnand_1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -111,6 +115,7 @@ xbsoutp p_bs am_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0
 xbsoutn p_bs am_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * plate b to vmid
+* this nand drives p_bm itself, so it is sized like the output drivers
 xbmnandp1 p_bm pre_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbmnandp2 p_bm as_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbmnandn1 p_bm pre_b bmnand_1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
