@@ -4,9 +4,15 @@ CONFIG := signoff/mimtally.toml
 BUILD := build
 VVP := $(BUILD)/rtl/controller.vvp $(BUILD)/rtl/controller_x2.vvp
 
-.PHONY: all rtl rtl-test pytest signoff test ramp tables clean
+.PHONY: all rtl layout rtl-test pytest signoff test ramp tables clean
 
-all: rtl
+all: rtl layout
+
+layout: $(BUILD)/gds/core.gds
+
+$(BUILD)/gds/core.gds: $(wildcard layout/*.py)
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/core.py $@
 
 rtl: $(VVP)
 
@@ -31,7 +37,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, then the open items; SIGNOFF FAIL or ERROR fails make
-signoff: rtl
+signoff: rtl layout
 	@status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    $(SIGNOFF) run $$config || status=1; \

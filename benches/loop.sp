@@ -26,11 +26,10 @@ xmirror_in mirror_gate mirror_gate vmirror vmirror sky130_fd_pr__pfet_01v8 w=4 l
 xmirror_out iref mirror_gate vmirror vmirror sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbias vdda 0 iref 0 nbias bias
 
-* the core, opened between the ota output (x) and the rest (va): Tian's double injection
-xota vdda 0 vmid s x nbias 0 ota
+* the core, opened between its ota_out (x) and va ports: Tian's double injection
+xcore vdda 0 vmid vrefp vrefn s va x nbias 0 rst p_pre p_as p_am p_bm p_bs core
 vinject va x dc 0 ac {inject_v}
 iinject 0 x dc 0 ac {inject_i}
-xnetwork vdda 0 vmid vrefp vrefn s va 0 rst p_pre p_as p_am p_bm p_bs core_network
 
 * phases held: cp on s as in an up dump, or every switch open; reset switch closed or open
 vrst rst 0 {reset_on*vdd}
@@ -52,8 +51,9 @@ xdn vdda 0 strobe 0 vrefn va dn comparator
 xup_load up 0 0 vdda vdda up_logic sky130_fd_sc_hd__buf_2
 xdn_load dn 0 0 vdda vdda dn_logic sky130_fd_sc_hd__buf_2
 
-* a second network with only its reset switch closed and 1 mV across it at 0.9 V
-xswitch vdda 0 vmid vrefp vrefn s_test va_test 0 vdda 0 0 0 0 0 core_network
+* a second core with only its reset switch closed and 1 mV across it at 0.9 V; its ota
+* output is left on its own port, so only the switch carries the current
+xswitch vdda 0 vmid vrefp vrefn s_test va_test switch_ota_out nbias 0 vdda 0 0 0 0 0 core
 vs_test s_test 0 0.9
 vva_test va_test 0 0.901
 

@@ -24,7 +24,7 @@ xmirror_out iref mirror_gate vmirror vmirror sky130_fd_pr__pfet_01v8 w=4 l=2 nf=
 xbias vdda 0 iref 0 nbias bias
 
 * integrating, every packet switch open, reset switch open
-xcore vdda 0 vmid vrefp vrefn s va nbias 0 0 0 0 0 0 0 core
+xcore vdda 0 vmid vrefp vrefn s va va nbias 0 0 0 0 0 0 0 core
 * a dc path for s that holds the dark current at every corner; noiseless, since it is not part of the circuit
 rdc va s 10meg noisy=0
 

@@ -31,7 +31,7 @@ xcf8 cf_test 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 .control
 set num_threads=1
 save vdda clk_src va pdin xcolumn.vmid xcolumn.vrefp vsense#branch vcf_test#branch
-+ xcolumn.xafe.xcore.xnetwork.xpacket.a xcolumn.xafe.xcore.xnetwork.xpacket.b
++ xcolumn.xafe.xcore.plate_a xcolumn.xafe.xcore.plate_b
 + ready ovf count0 count1 count2 count3 count4 count5 count6 count7 count8 count9
 * 2 ns output grid for the clock samples; the time step itself is limited to 10 ns
 tran 2n 53.3u 0 10n
@@ -46,10 +46,10 @@ meas tran va_high max v(va) from=2.75u to=53.3u
 meas tran va_low min v(va) from=2.75u to=53.3u
 meas tran s_high max v(pdin) from=2.75u to=53.3u
 meas tran s_low min v(pdin) from=2.75u to=53.3u
-meas tran plate_a_high max v(xcolumn.xafe.xcore.xnetwork.xpacket.a) from=2.75u to=53.3u
-meas tran plate_a_low min v(xcolumn.xafe.xcore.xnetwork.xpacket.a) from=2.75u to=53.3u
-meas tran plate_b_high max v(xcolumn.xafe.xcore.xnetwork.xpacket.b) from=2.75u to=53.3u
-meas tran plate_b_low min v(xcolumn.xafe.xcore.xnetwork.xpacket.b) from=2.75u to=53.3u
+meas tran plate_a_high max v(xcolumn.xafe.xcore.plate_a) from=2.75u to=53.3u
+meas tran plate_a_low min v(xcolumn.xafe.xcore.plate_a) from=2.75u to=53.3u
+meas tran plate_b_high max v(xcolumn.xafe.xcore.plate_b) from=2.75u to=53.3u
+meas tran plate_b_low min v(xcolumn.xafe.xcore.plate_b) from=2.75u to=53.3u
 let lows = vector(4)
 let lows[0] = va_low
 let lows[1] = s_low

@@ -47,24 +47,24 @@ set num_threads=1
 save clk_src va_up va_dn xup.vmid xup.vrefp xdn.vmid xdn.vrefp ready_up ready_dn
 + count_up0 count_up1 count_up2 count_up3 count_up4 count_up5 count_up6 count_up7 count_up8 count_up9
 + count_dn0 count_dn1 count_dn2 count_dn3 count_dn4 count_dn5 count_dn6 count_dn7 count_dn8 count_dn9
-+ clk_up xup.xafe.strobe xup.xafe.p_as xup.xafe.xcore.xnetwork.xpacket.xas.onb
-+ clk_dn xdn.xafe.strobe xdn.xafe.p_bs xdn.xafe.xcore.xnetwork.xpacket.xbs.onb
++ clk_up xup.xafe.strobe xup.xafe.p_as xup.xafe.xcore.as_b
++ clk_dn xdn.xafe.strobe xdn.xafe.p_bs xdn.xafe.xcore.bs_b
 * 2 ns output grid for the clock samples; the time step itself is limited to 10 ns
 tran 2n 5.6u 0 10n
 rusage time
 
 * margins at the dump switches themselves: nmos gate (p_as, p_bs) and pmos gate (onb), 50% points
 meas tran up_on when v(xup.xafe.p_as)=0.85 rise=1 from=2.1u
-meas tran up_onb when v(xup.xafe.xcore.xnetwork.xpacket.xas.onb)=0.85 fall=1 from=2.1u
+meas tran up_onb when v(xup.xafe.xcore.as_b)=0.85 fall=1 from=2.1u
 meas tran up_off when v(xup.xafe.p_as)=0.85 fall=1 from=2.1u
-meas tran up_offb when v(xup.xafe.xcore.xnetwork.xpacket.xas.onb)=0.85 rise=1 from=$&up_onb
+meas tran up_offb when v(xup.xafe.xcore.as_b)=0.85 rise=1 from=$&up_onb
 let up_search = up_on - 300e-9
 meas tran up_clock_fall when v(clk_up)=0.85 fall=1 from=$&up_search
 meas tran up_strobe when v(xup.xafe.strobe)=0.85 rise=1 from=$&up_off
 meas tran dn_on when v(xdn.xafe.p_bs)=0.85 rise=1 from=2.1u
-meas tran dn_onb when v(xdn.xafe.xcore.xnetwork.xpacket.xbs.onb)=0.85 fall=1 from=2.1u
+meas tran dn_onb when v(xdn.xafe.xcore.bs_b)=0.85 fall=1 from=2.1u
 meas tran dn_off when v(xdn.xafe.p_bs)=0.85 fall=1 from=2.1u
-meas tran dn_offb when v(xdn.xafe.xcore.xnetwork.xpacket.xbs.onb)=0.85 rise=1 from=$&dn_onb
+meas tran dn_offb when v(xdn.xafe.xcore.bs_b)=0.85 rise=1 from=$&dn_onb
 let dn_search = dn_on - 300e-9
 meas tran dn_clock_fall when v(clk_dn)=0.85 fall=1 from=$&dn_search
 meas tran dn_strobe when v(xdn.xafe.strobe)=0.85 rise=1 from=$&dn_off

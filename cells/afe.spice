@@ -6,7 +6,7 @@
 .subckt afe vdda vss clk pd iref vmid vrefp vrefn pdin va rst dump_up dump_dn up dn
 xbias vdda vss iref pd nbias bias
 xphases vdda vss clk pd rst dump_up dump_dn p_pre p_as p_am p_bm p_bs strobe phases
-xcore vdda vss vmid vrefp vrefn pdin va nbias pd rst p_pre p_as p_am p_bm p_bs core
+xcore vdda vss vmid vrefp vrefn pdin va va nbias pd rst p_pre p_as p_am p_bm p_bs core
 * up: va above vrefp; dn: va below vrefn
 xup vdda vss strobe pd va vrefp up comparator
 xdn vdda vss strobe pd vrefn va dn comparator

@@ -1,5 +1,5 @@
-* transmission gate with its own driver; on is active high
-.subckt packet_switch vdda vss on x y
+* transmission gate with its own driver; on is active high, onb is the driver's output
+.subckt packet_switch vdda vss on onb x y
 * lvt, since a regular-vt gate is off at 0.9 V and 1.62 V, slow and cold (435 kohm); 1 um keeps its channel charge near 0.1% of a packet
 xn x on y vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * same width as xn, so the two channel charges and overlaps roughly cancel at opening
@@ -9,39 +9,33 @@ xdn onb on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd
 xdp onb on vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84
 .ends packet_switch
 
-.subckt packet vdda vss vmid vrefp vrefn s p_pre p_as p_am p_bm p_bs
+* plate_a, plate_b, dummy and the dump switches' pfet gates (as_b, bs_b) are ports so that
+* benches can probe them by the same name on the schematic and on the extracted core
+.subckt packet vdda vss vmid vrefp vrefn s p_pre p_as p_am p_bm p_bs plate_a plate_b dummy as_b bs_b
 
 * cp, plate a on the top plate (small parasitic), eight 50 fF units
 * 4.85 um square gives 2 fF/um2 on (w+0.15)(l+0.15) = 50 fF
-xcp1 a b sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcp2 a b sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcp3 a b sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcp4 a b sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcp5 a b sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcp6 a b sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcp7 a b sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcp8 a b sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcp1 plate_a plate_b sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcp2 plate_a plate_b sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcp3 plate_a plate_b sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcp4 plate_a plate_b sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcp5 plate_a plate_b sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcp6 plate_a plate_b sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcp7 plate_a plate_b sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcp8 plate_a plate_b sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * switches
-xpre vdda vss p_pre a vrefp packet_switch
-xas vdda vss p_as a s packet_switch
-xam vdda vss p_am a vmid packet_switch
-xbm vdda vss p_bm b vmid packet_switch
-xbs vdda vss p_bs b s packet_switch
+xpre vdda vss p_pre pre_b plate_a vrefp packet_switch
+xas vdda vss p_as as_b plate_a s packet_switch
+xam vdda vss p_am am_b plate_a vmid packet_switch
+xbm vdda vss p_bm bm_b plate_b vmid packet_switch
+xbs vdda vss p_bs bs_b plate_b s packet_switch
 
 * dummy of plate a: a copy of its switch and wire load, precharged to vrefn and joined to s
 * with plate a in an up dump. Plate a's parasitic brings cpar vs into s in up packets only;
 * the dummy takes the same charge out, so up and down packets stay equal.
-xdummy_pre vdda vss p_pre dummy vrefn packet_switch
-xdummy_as vdda vss p_as dummy s packet_switch
+xdummy_pre vdda vss p_pre dummy_pre_b dummy vrefn packet_switch
+xdummy_as vdda vss p_as dummy_as_b dummy s packet_switch
 * never on; it stands for the load of xam
-xdummy_am vdda vss vss dummy vmid packet_switch
-
-* wire loads (estimated, dropped once drawn)
-* plate a: 50 um of top-plate wire at 0.08 fF/um
-cwa a vss 4f
-* dummy: the same wire, drawn beside plate a's
-cwdummy dummy vss 4f
-* plate b: the MIM bottom plate to substrate, which the kit model leaves out, about 2 fF a unit
-cwb b vss 16f
+xdummy_am vdda vss vss dummy_am_b dummy vmid packet_switch
 .ends packet
