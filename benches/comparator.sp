@@ -24,7 +24,10 @@ bpd pd 0 v = v(pdm) * v(pdsel)
 
 * input pattern s (volts): +-1 mV decisions, a 200 mV overload each way
 * it changes 300 ns into each cycle, after the strobe has fallen
-vpat pat 0 pwl(0 1m 1300n 1m 1301n -1m 1800n -1m 1801n 1m 2300n 1m 2301n -1m
+* the first decision after wake-up is 20 mV and not judged: with mismatch at ss and -40 C
+* the preamp is still a few mV off 365 ns after pd falls, so a 1 mV decision there can
+* go either way and would leave no edge for the next cycle's delay measure
+vpat pat 0 pwl(0 20m 1300n 20m 1301n -1m 1800n -1m 1801n 1m 2300n 1m 2301n -1m
 + 2800n -1m 2801n 1m 3300n 1m 3301n -200m 3800n -200m 3801n 1m 4300n 1m 4301n 200m
 + 4800n 200m 4801n -1m)
 vpatsel patsel 0 1
@@ -33,7 +36,7 @@ vpatsel patsel 0 1
 * it leaves out the pattern steps, where the input capacitance alone shows
 vwin win 0 pulse(0 1 10n 0.1n 0.1n 280n 500n)
 
-* input offsets for the search, 0 in the main run
+* input offsets: the search's trial value, then the threshold that it found
 vosu osu 0 0
 vosd osd 0 0
 
@@ -65,6 +68,58 @@ xbufd outd 0 0 vddd vddd loadd sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 define worst(a, b) (a + b + abs(a - b)) / 2
+
+* offset first, by a binary search over twelve single decisions from -25 to +25 mV
+* (about 5 sigma of the mismatch offset), to 12 uV. Every step starts from an operating
+* point with the strobe low. The bounds are kept in shell variables because each tran
+* opens a new plot. A threshold outside the span ends at a bound and fails the row.
+* the supply, for the output threshold
+op
+let half = v(vddu) / 2
+set threshold = "$&half"
+set lou = -25m
+set hiu = 25m
+set lod = -25m
+set hid = 25m
+alter vpdsel dc = 0
+alter vpatsel dc = 0
+repeat 12
+  let midu = ($lou + $hiu) / 2
+  let midd = ($lod + $hid) / 2
+  set midu = "$&midu"
+  set midd = "$&midd"
+  alter vosu dc = $midu
+  alter vosd dc = $midd
+  tran 0.1n 245n 0 1n
+  let endu = v(outu)[length(v(outu)) - 1]
+  let endd = v(outd)[length(v(outd)) - 1]
+  if endu gt $threshold
+    set hiu = $midu
+  else
+    set lou = $midu
+  end
+  if endd gt $threshold
+    set hid = $midd
+  else
+    set lod = $midd
+  end
+end
+
+* osu and osd both add to inp - inn, so each midpoint is that comparator's offset
+let offset_hi = ($lou + $hiu) / 2
+let offset_lo = ($lod + $hid) / 2
+let cmp_offset_mv = worst(abs(offset_hi), abs(offset_lo)) * 1e3
+let cmp_offset_hi_mv = offset_hi * 1e3
+let cmp_offset_lo_mv = offset_lo * 1e3
+echo "cmp_offset_mv = $&cmp_offset_mv"
+echo "cmp_offset_hi_mv = $&cmp_offset_hi_mv"
+echo "cmp_offset_lo_mv = $&cmp_offset_lo_mv"
+
+* the main run decides at each comparator's own threshold plus or minus 1 mV
+alter vosu dc = $&offset_hi
+alter vosd dc = $&offset_lo
+alter vpdsel dc = 1
+alter vpatsel dc = 1
 
 * main run: power-down, wake, then one decision a cycle
 tran 0.1n 5270n 0 1n
@@ -131,47 +186,6 @@ echo "cmp_power_uw = $&cmp_power_uw"
 echo "cmp_pd_na = $&cmp_pd_na"
 echo "cmp_pd_out_mv = $&cmp_pd_out_mv"
 
-* systematic offset, binary search over ten single decisions
-* every step starts from an operating point with the strobe low
-* the bounds are kept in shell variables because each tran opens a new plot
-set threshold = "$&half"
-set lou = -8m
-set hiu = 8m
-set lod = -8m
-set hid = 8m
-alter vpdsel dc = 0
-alter vpatsel dc = 0
-repeat 10
-  let midu = ($lou + $hiu) / 2
-  let midd = ($lod + $hid) / 2
-  set midu = "$&midu"
-  set midd = "$&midd"
-  alter vosu dc = $midu
-  alter vosd dc = $midd
-  tran 0.1n 245n 0 1n
-  let endu = v(outu)[length(v(outu)) - 1]
-  let endd = v(outd)[length(v(outd)) - 1]
-  if endu gt $threshold
-    set hiu = $midu
-  else
-    set lou = $midu
-  end
-  if endd gt $threshold
-    set hid = $midd
-  else
-    set lod = $midd
-  end
-end
-
-* osu and osd both add to inp - inn, so each midpoint is that comparator's offset
-let offset_hi = ($lou + $hiu) / 2
-let offset_lo = ($lod + $hid) / 2
-let cmp_offset_mv = worst(abs(offset_hi), abs(offset_lo)) * 1e3
-let cmp_offset_hi_mv = offset_hi * 1e3
-let cmp_offset_lo_mv = offset_lo * 1e3
-echo "cmp_offset_mv = $&cmp_offset_mv"
-echo "cmp_offset_hi_mv = $&cmp_offset_hi_mv"
-echo "cmp_offset_lo_mv = $&cmp_offset_lo_mv"
 .endc
 
 .end

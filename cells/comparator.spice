@@ -30,15 +30,16 @@ xbpd bias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 * preamp
 * the input pair is always on, so its channel charge never switches and the
 * latch kicks the inputs only through the pair's gate-drain capacitance
-* gm/ID 19 at L 2, twice the reference, vdsat 80 mV so it stays saturated
-* with the tail node at 0.1 V (0.6 V common mode, ss, -40 C)
-xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gm/ID 19 at L 2, four times the reference, vdsat 80 mV so it stays saturated
+* with the tail node at 0.1 V (0.6 V common mode, ss, -40 C). The preamp gain of 4 to 5 that
+* this current gives keeps the latch's own offset from dominating under mismatch.
+xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * gm/ID 24 at L 2, 8 um2 for 2.7 mV sigma, lvt to keep the tail headroom at 0.6 V
 xin1 on inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin2 op inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* triode loads of 0.4 Mohm at tt, gain 2 to 2.7 with a 0.1 V drop
+* triode loads of 0.4 Mohm at tt, gain 4 to 5 with a 0.2 V drop
 * the linear load bounds the swing after an overload, so the next cycle recovers
-* (a diode or cross-coupled load let the idle side reach vdda)
+* (a diode or cross-coupled load let the idle side reach vdda, and a longer one settles too slowly)
 xld1 on vss vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xld2 op vss vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -59,6 +60,9 @@ xrx x en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.121
 xry y en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrp p en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrq q en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the tail node is reset too: left floating, it charged through the pair to a level set by the
+* last decision, which gave up to 2 mV of hysteresis at the input under mismatch at ss and -40 C
+xrs sat en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * buffers
 * x and y must see equal loads, because the SR latch gates load them unequally
