@@ -4,7 +4,7 @@ CONFIG := signoff/mimtally.toml
 BUILD := build
 VVP := $(BUILD)/rtl/controller.vvp $(BUILD)/rtl/controller_x2.vvp
 
-.PHONY: all rtl layout rtl-test pytest signoff test ramp tables clean
+.PHONY: all rtl layout rtl-test pytest signoff test ramp crossings tables clean
 
 all: rtl layout
 
@@ -51,6 +51,17 @@ test: rtl rtl-test pytest signoff
 ramp: rtl
 	$(SIGNOFF) sim $(CONFIG) ramp --corner tt
 	$(PYTHON) scripts/plot_ramp.py $(BUILD)/signoff/mimtally.sim.ramp/spec/ramp/tt doc/ramp_tt.png
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold_low_rc ss_hot_low_rc ff_hot_low_vdd ff_cold ff_hot_high_rc tt_high_rc tt_low_rc
+crossings: rtl layout
+	mkdir -p $(BUILD)/crossings
+	for crossing in $(CROSSINGS); do \
+	    $(SIGNOFF) sim crossings/crossings.toml ota loop comparator phases bias step \
+	        --corner $$crossing --samples 0 -j 1 --out $(BUILD)/crossings/$$crossing \
+	        > $(BUILD)/crossings/$$crossing.log 2>&1 & \
+	done; wait
+	$(PYTHON) scripts/crossings_table.py $(BUILD)/crossings doc/crossings.rst
 
 tables:
 	$(PYTHON) sizing/gmid.py

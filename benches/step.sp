@@ -20,9 +20,12 @@ iphoto_up photodiode_up 0 pwl(0 0 2.06u 0 2.07u 310n 2.3u 310n 2.31u 60n)
 xphoto_up 0 photodiode_up sky130_fd_pr__diode_pw2nd_05v5 area=527 perim=92
 xup vdda vddd 0 clk_src pd_src pdin_up va_up clk_up pd_up up_up dn_up rst_up dump_up_up dump_dn_up column
 
-* down instance: the same current into s
+* down instance: the same current into s, with 40 fC before the first sample. The residue
+* after reset sits 0.05 to 0.45 packet below vmid over corners and crossings (the reset
+* switch's charge), so a down step needs less charge than an up step to come at the second
+* to fourth clock.
 vsense_dn pdin_dn photodiode_dn 0
-iphoto_dn 0 photodiode_dn pwl(0 0 2.06u 0 2.07u 310n 2.3u 310n 2.31u 60n)
+iphoto_dn 0 photodiode_dn pwl(0 0 2.06u 0 2.07u 230n 2.3u 230n 2.31u 60n)
 xphoto_dn 0 photodiode_dn sky130_fd_pr__diode_pw2nd_05v5 area=527 perim=92
 xdn vdda vddd 0 clk_src pd_src pdin_dn va_dn clk_dn pd_dn up_dn dn_dn rst_dn dump_up_dn dump_dn_dn column
 
