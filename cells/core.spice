@@ -20,8 +20,8 @@ xcf8 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * reset switch, va to s
 * under 300 ohm at 0.9 V in every corner: 240 ohm slow and cold at 1.62 V, where the pmos carries most of it
-xresetn va rst pdin vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=8.7 as=8.7 pd=62 ps=62
-xresetp va rstb pdin vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=8 ad=17.4 as=17.4 pd=120 ps=120
+xresetn va rst pdin vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xresetp va rstb pdin vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 * drives the 300 fF gate of xresetp in a few ns; pfets at l 0.25, since at l 0.15 an off pfet leaks about 0.2 uA a um at ff and 125 C
 xrstbn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrstbp rstb rst vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -31,5 +31,5 @@ xrstbp rstb rst vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.1
 xparkn pdin pd vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xparkp pdin pdb vmid vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdbn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpdbp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.24 as=0.24 pd=1.84 ps=1.84
+xpdbp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends core
