@@ -8,15 +8,16 @@
 xota vdda vss vmid pdin ota_out nbias pd ota
 xpacket vdda vss vmid vrefp vrefn pdin p_pre p_as p_am p_bm p_bs plate_a plate_b dummy as_b bs_b packet
 
-* cf, eight 50 fF units like cp; top plate on s, so the bottom-plate parasitic loads the driven node
-xcf1 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcf2 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcf3 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcf4 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcf5 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcf6 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcf7 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcf8 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* cf, eight 47.8 fF units, smaller than cp's by the extracted wiring and reset switch across cf;
+* top plate on s, so the bottom-plate parasitic loads the driven node
+xcf1 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
+xcf2 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
+xcf3 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
+xcf4 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
+xcf5 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
+xcf6 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
+xcf7 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
+xcf8 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
 
 * reset switch, va to s
 * under 300 ohm at 0.9 V in every corner: 240 ohm slow and cold at 1.62 V, where the pmos carries most of it

@@ -8,6 +8,10 @@ plate_b, pdin over va), so the wiring adds to Cp and Cf alike and little to plat
 the summing node's capacitance to anything else. Plate A's capacitance to the summing node
 counts as much as its capacitance to ground, because plate A swings by Vs whenever it
 leaves S.
+
+A grounded met3 shield runs between the bottom plates and wires of Cp and those of Cf.
+Plate B sits on S during a down dump, so any plate_b to va capacitance acts as feedback
+capacitance for down packets alone.
 """
 
 import os
@@ -40,16 +44,29 @@ RESET_SWITCH = {
     "dp": ("pfet_01v8", 4, 0.25, 1),
 }
 MIM = (4.85, 4.85)
+# cf units on cp's sites, smaller by the extracted wiring and reset switch across cf. Steps
+# of 0.01 keep them centred on the grid.
+CF_MIM = (4.74, 4.74)
+SIZES = {"cp": MIM, "cf": CF_MIM}
+# dummy's trim to vss, sized from the extracted plate A and dummy loads
+TRIM = (2.05, 2.05)
+TRIM_GAP = 0.5
 
 # array: A is a Cp unit (plate_a over plate_b), B a Cf unit (pdin over va)
 ROWS = ["ABBA", "BAAB", "BAAB", "ABBA"]
 ROLES = {"A": "cp", "B": "cf"}
-PITCH = 9.0
+PITCH = 9.4
 WIRE = 0.5
 SPINE = 1.0
 SPINE_GAP = 2.5
-# bottom plate past the capm, takes part of the top plate's fringe off the substrate
-MARGIN = 1.0
+# bottom plate past the capm
+MARGIN = 0.14
+# grounded met3 between bottom plates and wires of the two roles
+SHIELD = 0.3
+SHIELD_SPACE = 0.3
+# Magic's capm.11: capm to unrelated met3
+CAPM_CLEAR = 1.34
+SHIELD_RISER = 0.8
 
 # switch row, left to right; each dummy switch sits one cell left of its twin
 ROW = ["dummy_am", "am", "dummy_pre", "pre", "dummy_as", "as", "bm", "bs", "park"]
@@ -80,12 +97,18 @@ PROBED = {"as_b": "as", "bs_b": "bs"}
 
 
 def array_units(rows=ROWS):
-    """Each unit's row, column, role and lower-left capm corner; row 0 is the top row."""
+    """Each unit's row, column, role, size and lower-left capm corner; row 0 is the top row.
+
+    Every unit is centred on a site of cp's size, whatever its own size.
+    """
     units = []
     for r, row in enumerate(rows):
         for c, letter in enumerate(row):
-            units.append({"row": r, "col": c, "role": ROLES[letter],
-                          "x": c * PITCH, "y": (len(rows) - 1 - r) * PITCH})
+            role = ROLES[letter]
+            w, l = SIZES[role]
+            units.append({"row": r, "col": c, "role": role, "size": (w, l),
+                          "x": c * PITCH + (MIM[0] - w) / 2,
+                          "y": (len(rows) - 1 - r) * PITCH + (MIM[1] - l) / 2})
     return units
 
 
@@ -160,10 +183,11 @@ def via3(cell, x, y):
 
 def draw_array(lib, top, units):
     """Units, their channel wires and the spines: plate_a over plate_b below the array,
-    pdin over va above it. Returns the spines' y ranges."""
-    unit, _ = dev.mim_unit(*MIM, name="mim_unit", margin=MARGIN)
-    lib.add(unit)
-    w, l = MIM
+    pdin over va above it. Returns the spines' y ranges and the shield's entry."""
+    cells = {role: dev.mim_unit(*size, name=f"mim_{role}", margin=MARGIN)[0]
+             for role, size in SIZES.items()}
+    for cell in cells.values():
+        lib.add(cell)
     width, height = array_size()
     below = (-SPINE_GAP - SPINE, -SPINE_GAP)
     above = (height + SPINE_GAP, height + SPINE_GAP + SPINE)
@@ -171,7 +195,8 @@ def draw_array(lib, top, units):
     # each unit to the channel of its role beside it, bottom plate on met3, top on met4
     for u in units:
         x, y = u["x"], u["y"]
-        top.add(gdstk.Reference(unit, (x, y)))
+        w, l = u["size"]
+        top.add(gdstk.Reference(cells[u["role"]], (x, y)))
         parity = 1 if u["role"] == "cp" else 0
         k = u["col"] if u["col"] % 2 == parity else u["col"] + 1
         xc, yc = channel(k), y + l / 2
@@ -194,7 +219,75 @@ def draw_array(lib, top, units):
     for layer in (MET3, MET4):
         rect(top, layer, odd[0] - WIRE / 2, below[0], odd[-1] + WIRE / 2, below[1])
         rect(top, layer, even[0] - WIRE / 2, above[0], even[-1] + WIRE / 2, above[1])
-    return {"below": below, "above": above}
+    shield = draw_shield(top, units)
+    return {"below": below, "above": above, "shield": shield}
+
+
+def shield_lines():
+    """Centres of the shield's horizontal lines: under the bottom row, between rows and over
+    the top row."""
+    rows = len(ROWS)
+    lines = [-CAPM_CLEAR - SHIELD / 2]
+    lines += [j * PITCH - (PITCH - MIM[1]) / 2 for j in range(1, rows)]
+    lines.append(array_size()[1] + CAPM_CLEAR + SHIELD / 2)
+    return lines
+
+
+def draw_shield(top, units):
+    """vss on met3 around the bottom plates, so that no plate_b wire or plate faces a va one.
+
+    Each unit has a vertical line on the side that faces the other role's channel. The
+    horizontal lines stop short of the channels, except where a channel ends: the odd
+    channels stop under the top line and the even ones over the bottom line, which joins
+    the whole shield. Returns the left end of the bottom line.
+    """
+    w = MIM[0]
+    half = SHIELD / 2
+    columns = len(ROWS[0])
+    clear = WIRE / 2 + SHIELD_SPACE
+    lines = shield_lines()
+
+    # vertical lines beside each unit
+    for u in units:
+        parity = 1 if u["role"] == "cp" else 0
+        level = len(ROWS) - 1 - u["row"]
+        y0, y1 = lines[level] - half, lines[level + 1] + half
+        site = u["col"] * PITCH
+        if u["col"] % 2 == parity:
+            x0 = site + w + CAPM_CLEAR
+        else:
+            x0 = site - CAPM_CLEAR - SHIELD
+        rect(top, MET3, x0, y0, x0 + SHIELD, y1)
+
+    # horizontal lines, broken at the channels that cross them
+    start = channel(0) - clear
+    for index, y in enumerate(lines):
+        if index == 0:
+            breaks = range(1, columns + 1, 2)
+        elif index == len(lines) - 1:
+            breaks = range(0, columns + 1, 2)
+        else:
+            breaks = range(columns + 1)
+        # only the bottom line runs on left of channel 0, towards the riser
+        first = start if index == 0 else channel(0) + clear
+        edges = [first] + [v for k in breaks for v in (channel(k) - clear, channel(k) + clear)]
+        edges.append(channel(columns) + clear)
+        for x0, x1 in zip(edges[::2], edges[1::2]):
+            if x1 - x0 > SHIELD:
+                rect(top, MET3, x0, y - half, x1, y + half)
+    return (start, lines[0])
+
+
+def draw_trim(lib, top, riser, shield_y):
+    """The dummy's trim capacitor left of the dummy's riser: top plate joined to the riser's
+    upper end on met4, bottom plate up to the shield's bottom line on met3."""
+    w, l = TRIM
+    cell, _ = dev.mim_unit(w, l, name="mim_trim", margin=MARGIN)
+    lib.add(cell)
+    x, y = riser[0] - TRIM_GAP - w, riser[1] + 0.45
+    top.add(gdstk.Reference(cell, (x, y)))
+    rect(top, MET4, x + w - 0.1, riser[3] - 0.5, riser[0] + 0.01, riser[3])
+    rect(top, MET3, x + w / 2 - 0.25, y + l + MARGIN - 0.01, x + w / 2 + 0.25, shield_y)
 
 
 def place_device(cell, sizes, name, x, y, mirror=False):
@@ -330,6 +423,17 @@ def build(with_ota=True):
                        for k, v in pins.items()}
         x += pins["width"]
     row_right = x
+
+    # shield down to the first switch's vss rail, left of the row
+    start, shield_y = spines["shield"]
+    rail = cells[ROW[0]]["vss"]
+    riser = rail[0] - SHIELD_RISER
+    rail_y = centre(rail)[1]
+    rect(top, MET3, riser - SHIELD / 2, shield_y - SHIELD / 2, start, shield_y + SHIELD / 2)
+    rect(top, MET3, riser - SHIELD / 2, rail_y, riser + SHIELD / 2, shield_y + SHIELD / 2)
+    via_stack(top, riser, rail_y, MET1, MET3)
+    rect(top, MET1, riser - 0.17, rail[1], rail[0] + 0.01, rail[3])
+
     reset_x = channel(len(ROWS[0])) + RESET_GAP
     reset_y = spines["above"][0] - 2.0 - reset[1]["height"]
     top.add(gdstk.Reference(reset[0], (reset_x, reset_y)))
@@ -351,6 +455,7 @@ def build(with_ota=True):
     for net in ("plate_a", "dummy"):
         for layer, box in wires[net]:
             rect(top, layer, *box)
+    draw_trim(lib, top, wires["dummy"][1][1], spines["shield"][1])
     s_riser = channel(len(ROWS[0]))
     taps["pdin"].append(s_riser)
     for net in ("pdin", "vmid"):

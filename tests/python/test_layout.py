@@ -7,11 +7,15 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "layout")
 import core  # noqa: E402
 
 
+def unit_centre(u):
+    w, l = u["size"]
+    return u["x"] + w / 2, u["y"] + l / 2
+
+
 def centre_of(units):
-    w, l = core.MIM
-    xs = [u["x"] + w / 2 for u in units]
-    ys = [u["y"] + l / 2 for u in units]
-    return sum(xs) / len(xs), sum(ys) / len(ys)
+    centres = [unit_centre(u) for u in units]
+    return (sum(x for x, _ in centres) / len(centres),
+            sum(y for _, y in centres) / len(centres))
 
 
 def centroid_errors(units):
@@ -34,12 +38,13 @@ def centroid_errors(units):
 
 def exposed_edges(units):
     """Edges of each role's units that face no other unit."""
-    sites = {(round(u["x"], 6), round(u["y"], 6)) for u in units}
+    sites = {tuple(round(v, 6) for v in unit_centre(u)) for u in units}
     steps = [(core.PITCH, 0), (-core.PITCH, 0), (0, core.PITCH), (0, -core.PITCH)]
     count = {"cp": 0, "cf": 0}
     for u in units:
+        x, y = unit_centre(u)
         for dx, dy in steps:
-            if (round(u["x"] + dx, 6), round(u["y"] + dy, 6)) not in sites:
+            if (round(x + dx, 6), round(y + dy, 6)) not in sites:
                 count[u["role"]] += 1
     return count
 
@@ -55,6 +60,12 @@ def placement_errors(units):
 def test_drawn_array_has_eight_units_of_each():
     roles = [u["role"] for u in core.array_units()]
     assert roles.count("cp") == 8 and roles.count("cf") == 8
+
+
+def test_units_are_on_the_grid():
+    for u in core.array_units():
+        for value in (u["x"], u["y"], *u["size"]):
+            assert value / 0.005 == pytest.approx(round(value / 0.005), abs=1e-6)
 
 
 def test_drawn_array_is_common_centroid():
