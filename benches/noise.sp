@@ -42,6 +42,9 @@ xdn_load dn 0 0 vdda vdda dn_logic sky130_fd_sc_hd__buf_2
 set num_threads=1
 * band: 100 kHz, a few clocks of correlation, to 1 GHz, past every pole of the loop
 noise v(va) iphoto dec 20 100k 1g
+* density at va for the spectrum plot (scripts/plot_noise.py)
+setplot noise1
+wrdata noise.dat onoise_spectrum
 setplot noise2
 let va_noise_v = onoise_total
 * charge on cf that the residue reads: vn times cf, with cf at its nominal 400 fF

@@ -1,4 +1,8 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
+
+// The 100 ps precision is the co-simulation's time tick. When ngspice rejects a time step
+// after Icarus has advanced, d_cosim reports an error if the step back exceeds one tick,
+// which a 1 ps tick made happen in a mismatch sample of the step bench.
 
 // d_cosim takes one input vector and one output vector. A deck lists the bits of each
 // from the most significant, four inputs a column (dn up pd clk) and fifteen outputs

@@ -41,12 +41,62 @@ def test_swapped_count_sign_is_a_miscount():
     assert total > 0 and step > 0
 
 
+UNIT = "sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74"
+DECK = "".join(f"xcf{n} cf_test 0 {UNIT}\n" for n in range(1, 9))
+
+
+def cells(wiring="Cw1 pdin va 4.0e-14", unit=UNIT, units=8):
+    lines = [f"X{n} pdin va {unit}" for n in range(units)]
+    return "\n".join([".subckt other a b", "C1 pdin va 1p", ".ends other",
+                      ".subckt core vdda vss pdin va", *lines, wiring, "Cw2 pdin vss 2.0e-14",
+                      "Cw3 va vss 3f", ".ends core"]) + "\n"
+
+
+def run_folder_with(tmp_path, trace, cf_ff, cells_text):
+    write_wrdata(tmp_path / "ramp.dat", trace, ramp_figures.COLUMNS)
+    (tmp_path / "run.log").write_text(f"cf_ff = {cf_ff}\n")
+    (tmp_path / "cells.spice").write_text(cells_text)
+    (tmp_path / "run.sp").write_text(DECK)
+
+
+def test_feedback_wiring_in_either_order_and_unit():
+    assert ramp_figures.feedback(cells(), DECK) == pytest.approx(40e-15)
+    assert ramp_figures.feedback(cells("Cw1 va pdin 40f"), DECK) == pytest.approx(40e-15)
+    assert ramp_figures.feedback(cells("Cw1 va pdin 0.04p"), DECK) == pytest.approx(40e-15)
+
+
+def test_feedback_needs_the_replica_units():
+    with pytest.raises(ValueError):
+        ramp_figures.feedback(cells(unit="sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85"), DECK)
+    with pytest.raises(ValueError):
+        ramp_figures.feedback(cells(units=7), DECK)
+    with pytest.raises(ValueError):
+        ramp_figures.feedback(cells(), "")
+    with pytest.raises(ValueError):
+        ramp_figures.feedback(cells().replace(".subckt core", ".subckt cure"), DECK)
+
+
 def test_main_reads_run_folder(tmp_path, capsys):
-    write_wrdata(tmp_path / "ramp.dat", macro_trace(ramp), ramp_figures.COLUMNS)
-    (tmp_path / "run.log").write_text("cf_ff = 400\n")
+    # 360 fF of units and 40 fF of wiring make the 400 fF of the synthetic column
+    run_folder_with(tmp_path, macro_trace(ramp), 360, cells())
     ramp_figures.main(str(tmp_path))
     printed = capsys.readouterr().out
     assert "miscount = 0\n" in printed and "miscount_step = 0\n" in printed
+    assert "cf_wiring_ff = 40.000\n" in printed
+
+
+def test_main_without_the_wiring_miscounts(tmp_path, capsys):
+    # the same column read with the units alone is 10% off, which the count check must see
+    run_folder_with(tmp_path, macro_trace(ramp), 360, cells(wiring=""))
+    ramp_figures.main(str(tmp_path))
+    assert "miscount = 0\n" not in capsys.readouterr().out
+
+
+def test_missing_netlist_fails(tmp_path):
+    run_folder_with(tmp_path, macro_trace(ramp), 360, cells())
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(OSError):
+        ramp_figures.main(str(tmp_path))
 
 
 def test_missing_cf_fails(tmp_path):
