@@ -17,10 +17,10 @@ viref irefm iref 0
 
 xdut vdda vss iref pd nbias bias
 
-* ota tail (20 ua) and second-stage (40 ua) sinks
+* ota tail (k = 14) and second-stage (k = 22) sinks, as in cells/ota.spice
 vload nload 0 0.5
-xtail nload nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xstage nload nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xtail nload nbias vss vss sky130_fd_pr__nfet_01v8 w=56 l=2 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58
+xstage nload nbias vss vss sky130_fd_pr__nfet_01v8 w=88 l=2 nf=1 ad=25.52 as=25.52 pd=176.58 ps=176.58
 cwire nbias 0 50f
 
 .control

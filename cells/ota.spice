@@ -2,29 +2,29 @@
 
 * input pair
 * gm/ID 24 at L 1 (20 at 125 C), 100 um2 a device for offset
-xm1 d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-xm2 d2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xm1 d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=8 ad=14.5 as=29 pd=102.32 ps=204.64
+xm2 d2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=8 ad=14.5 as=29 pd=102.32 ps=204.64
 
 * pair cascodes
 * gm/ID 19 at L 0.5, small so they add little to the mirror and output nodes
-xm1c n1 vcas d1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2c n2 vcas d2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1c n1 vcas d1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2c n2 vcas d2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * load mirror
 * gm/ID 9 at L 4, 280 um2 a device, strong inversion keeps its share of the offset low
-xm3 n1 n1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=70 l=4 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-xm4 n2 n1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=70 l=4 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
+xm3 n1 n1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=70 l=4 nf=4 ad=10.15 as=20.3 pd=71.16 ps=142.32
+xm4 n2 n1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=70 l=4 nf=4 ad=10.15 as=20.3 pd=71.16 ps=142.32
 
 * tail, k = 14 (15 uA a side after the vcas branch), set by the loop bandwidth at ss_hot
-xm5 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=56 l=2 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58
+xm5 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=56 l=2 nf=5 ad=9.744 as=9.744 pd=68.94 ps=68.94
 
 * second stage
 * gm/ID 8.5 at L 0.8, short for a high second pole, Vsg above the load's so xm4 stays saturated
-xm6 out n2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=28 l=0.8 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xm6 out n2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=28 l=0.8 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
 * gm/ID 19 at L 0.5, cascode lifts the sink's output resistance for dc gain
-xm7c out vcn d7 vss sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58
+xm7c out vcn d7 vss sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=5 ad=7.656 as=7.656 pd=54.54 ps=54.54
 * k = 22, set by the reset loop phase margin at ff_hot
-xm7 d7 nbias vss vss sky130_fd_pr__nfet_01v8 w=88 l=2 nf=1 ad=25.52 as=25.52 pd=176.58 ps=176.58
+xm7 d7 nbias vss vss sky130_fd_pr__nfet_01v8 w=88 l=2 nf=10 ad=12.76 as=15.312 pd=90.9 ps=109.08
 
 * compensation
 * 1.2 pF (24.5 um square), the floor, since a larger one costs loop bandwidth at ss_hot

@@ -1,6 +1,6 @@
 """The OTA of cells/ota.spice (subckt ota), drawn with gdstk for the core.
 
-draw_ota(library) returns (cell, pins). The cell is about 96 x 44 um. Its vss rail runs
+draw_ota(library) returns (cell, pins). The cell is about 94 x 44 um. Its vss rail runs
 across the top and its vdda rail across the bottom, both met1 and 1 um wide over the cell's
 full width. The pins inn and inp (over the input pair), pd and nbias (over the bias block)
 and out (over xm7c) are met2 rectangles in the top 2 um. The cell carries no labels.
@@ -26,9 +26,9 @@ SIZES = {
     "xm3": ("pfet_01v8_lvt", 70, 4, 4),
     "xm4": ("pfet_01v8_lvt", 70, 4, 4),
     "xm5": ("nfet_01v8", 56, 2, 5),
-    "xm6": ("pfet_01v8_lvt", 45, 0.8, 4),
-    "xm7c": ("nfet_01v8", 70, 0.5, 5),
-    "xm7": ("nfet_01v8", 140, 2, 10),
+    "xm6": ("pfet_01v8_lvt", 28, 0.8, 2),
+    "xm7c": ("nfet_01v8", 44, 0.5, 5),
+    "xm7": ("nfet_01v8", 88, 2, 10),
     "xmb3": ("nfet_01v8", 4, 2, 1),
     "xmb4": ("pfet_01v8", 4, 2, 1),
     "xmb1": ("pfet_01v8", 2, 2, 1),
@@ -43,7 +43,7 @@ SIZES = {
     "xms5": ("nfet_01v8", 1, 0.5, 1),
 }
 CC = 24.35      # Cc, a square cap_mim_m3_1
-RZ = 4          # Rz body length, res_high_po_0p35
+RZ = 8          # Rz body length, res_high_po_0p35
 
 # pitches
 RAIL = 1.0
@@ -369,13 +369,12 @@ def draw_ota(library):
     hwire(top, MET1, mid(xm7["strips"][-2])[0], xm7c["s"][2], d7_y)
     box(top, MET1, xm7c["s"][0], d7_y, xm7c["s"][2], xm7c["s"][3])
 
-    # p-taps at both ends of xm7, on its outer source strips, since the rail's reach
-    # (15 um, LU.2) ends just short of the bottom of xm7 and xm7c
+    # p-tap between xm7 and xm7c on xm7's outer source strip. None goes on xm7's left,
+    # because there it would meet the met1 stubs of the vcn lane.
     tap_y = xm7c["diff"][1] + 1.0
-    for strip, xc in ((xm7["strips"][0], xm7["diff"][2] + TAP_GAP + TAP / 2 + 0.1),
-                      (xm7["strips"][-1], xm7["diff"][0] - TAP_GAP - TAP / 2)):
-        ptap(top, xc, tap_y)
-        hwire(top, MET1, mid(strip)[0], xc, tap_y)
+    tap_x = xm7["diff"][2] + TAP_GAP + TAP / 2 + 0.1
+    ptap(top, tap_x, tap_y)
+    hwire(top, MET1, mid(xm7["strips"][0])[0], tap_x, tap_y)
 
     # nbias on met3 from the tail's gate past its lane to xm7's gate
     nbias_left = xm5["g"][2] - 0.7
@@ -407,16 +406,21 @@ def draw_ota(library):
     cc_bottom = moved(cc_pins["bottom"][2], lanes["vcn"] + 1.14, MIRROR_Y, None)
     hwire(top, MET3, n2_x, cc_bottom[0] + 0.5, N2_Y, 0.5)
 
-    # xm6 under xm7c, its last drain strip in line with xm7c's, in its own well
-    xm6_dev = device("xm6")
-    out_x = mid(out_drains[-1])[0]
-    xm6 = place(top, xm6_dev, out_x - mid(xm6_dev[1]["strips"][-2])[0], MIRROR_Y)
+    # xm6 right of Cc in its own well, out rising from its drain into xm7c's drain bus
+    xm6 = place(top, device("xm6"), cc_bottom[2] + 0.9, MIRROR_Y)
+    out_x = mid(xm6["d"])[0]
+    assert out_drains[0][0] < out_x < out_drains[-1][2]
     box(top, MET1, xm6["s"][0], RAIL - 0.1, xm6["s"][2], xm6["s"][3])
     xm6_tap = xm6["diff"][2] + TAP_GAP + TAP / 2
-    for y in (0.55, 4.0, 8.0, 11.5):
+    ntap(top, xm6_tap, 0.55, well=False)
+
+    # n-taps at most 4 um apart up xm6's height
+    span = xm6["diff"][3] - 0.6 - 4.0
+    count = math.ceil(span / 4.0) + 1
+    for i in range(count):
+        y = 4.0 + i * span / (count - 1)
         ntap(top, xm6_tap, y, well=False)
-        if y > 1:
-            hwire(top, MET1, mid(xm6["strips"][-1])[0], xm6_tap, y)
+        hwire(top, MET1, mid(xm6["strips"][-1])[0], xm6_tap, y)
     box(top, NWELL, xm6["diff"][0] - 0.6, 0, xm6_tap + 0.6, xm6["diff"][3] + 0.2)
     vwire(top, MET2, out_x, xm6["diff"][3] - 1.0, xm7c["diff"][1] + 1.0, 0.4)
     xm6_gate = xm6["g"][0] + 0.2
@@ -424,11 +428,12 @@ def draw_ota(library):
     box(top, MET3, cc_bottom[2] - 0.5, mid(xm6["g"])[1] - 0.25, xm6_gate + 0.25,
         mid(xm6["g"])[1] + 0.25)
 
-    # Rz standing above xm6: head b to out, head a down to a via stack onto Cc's top plate;
-    # the stack keeps 1.2 um of met3 clearance from the bottom plate (capm.2b_a)
+    # Rz standing above xm6, right of out: head b to out, head a down to a via stack onto
+    # Cc's top plate; the stack keeps 1.2 um of met3 clearance from the bottom plate
+    # (capm.2b_a)
     rz_cell, rz_pins = poly_resistor(RZ, name="ota_rz")
     cz_y = mid(xm6["g"])[1] + 2.0
-    rz_x = out_x - 1.6
+    rz_x = out_x + 0.7
     top.add(gdstk.Reference(rz_cell, (rz_x, cz_y + 0.6)))
     head_a = moved(rz_pins["a"][2], rz_x, cz_y + 0.6, None)
     head_b = moved(rz_pins["b"][2], rz_x, cz_y + 0.6, None)
