@@ -27,8 +27,9 @@ xm7c out vcn d7 vss sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=5 ad=7.656 as=7.656 pd
 xm7 d7 nbias vss vss sky130_fd_pr__nfet_01v8 w=88 l=2 nf=10 ad=12.76 as=15.312 pd=90.9 ps=109.08
 
 * compensation
-* 1.2 pF (24.5 um square), the floor, since a larger one costs loop bandwidth at ss_hot
-xcc cz n2 sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
+* 1.15 pF (23.8 um square): 1.2 pF left the loop bandwidth 0.1% under its 7 MHz at ff, 125 C,
+* 1.62 V on the extracted core, and less costs reset-loop margin at ss, 125 C with low passives
+xcc cz n2 sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
 * 9.0 kohm, left half plane zero near the reset loop crossover
 xrz cz out vss sky130_fd_pr__res_high_po_0p35 l=8
 

@@ -42,7 +42,7 @@ SIZES = {
     "xms4": ("nfet_01v8", 1, 0.5, 1),
     "xms5": ("nfet_01v8", 1, 0.5, 1),
 }
-CC = 24.35      # Cc, a square cap_mim_m3_1
+CC = 23.8       # Cc, a square cap_mim_m3_1
 RZ = 8          # Rz body length, res_high_po_0p35
 
 # pitches

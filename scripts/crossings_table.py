@@ -53,7 +53,8 @@ def main(folder, output, config="crossings/crossings.toml"):
                 raise KeyError(f"{table}: row {row['Row']!r} is in no configuration")
             name, bench = names[row["Row"]]
             status = "met" if row["Status"].startswith("met") else row["Status"]
-            lines.append(f'   {bench}, {name}, "{words}", "{row['Worst']} {row['Unit']} ({row['Limit']})", {status}')
+            value = f"{row['Worst']} {row['Unit']} ({row['Limit']})"
+            lines.append(f'   {bench}, {name}, "{words}", "{value}", {status}')
     missed = sum(1 for line in lines if not line.endswith(", met"))
     text = f"""Crossings
 =========
