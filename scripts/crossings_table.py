@@ -55,6 +55,8 @@ def main(folder, output, config="crossings/crossings.toml"):
             status = "met" if row["Status"].startswith("met") else row["Status"]
             value = f"{row['Worst']} {row['Unit']} ({row['Limit']})"
             lines.append(f'   {bench}, {name}, "{words}", "{value}", {status}')
+    # a row that two included files name alike is printed once
+    lines = list(dict.fromkeys(lines))
     missed = sum(1 for line in lines if not line.endswith(", met"))
     text = f"""Crossings
 =========
