@@ -4,7 +4,7 @@ CONFIG := signoff/mimtally.toml
 BUILD := build
 VVP := $(BUILD)/rtl/controller.vvp $(BUILD)/rtl/controller_x2.vvp
 
-.PHONY: all rtl layout rtl-test pytest signoff test ramp crossings tables clean
+.PHONY: all rtl layout rtl-test pytest signoff test ramp noise-plot layout-plot crossings tables clean
 
 all: rtl layout
 
@@ -51,6 +51,14 @@ test: rtl rtl-test pytest signoff
 ramp: rtl
 	$(SIGNOFF) sim $(CONFIG) ramp --corner tt
 	$(PYTHON) scripts/plot_ramp.py $(BUILD)/signoff/mimtally.sim.ramp/spec/ramp/tt doc/ramp_tt.png
+
+# noise spectrum at typical on the extracted core, and the core's layout
+noise-plot: rtl layout
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt --out $(BUILD)/noise
+	cd scripts && $(PYTHON) plot_noise.py ../$(BUILD)/noise/spec/noise/tt ../doc/noise_tt.png "extracted core"
+
+layout-plot: layout
+	$(PYTHON) scripts/plot_layout.py $(BUILD)/gds/core.gds doc/core_layout.png
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_low_rc ss_hot_low_rc ff_hot_low_vdd ff_cold ff_hot_high_rc tt_high_rc tt_low_rc

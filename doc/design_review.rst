@@ -5,7 +5,8 @@ The plan of Mimtally was reviewed before any design work, by reading and hand ar
 Each finding below came with a failing case. The table gives the fix that the plan took and
 the run that now covers it. Every run named here is a bench of ``signoff run
 signoff/mimtally.toml`` on the schematic (kind models, corners tt, ss_cold, ss_hot and ff_hot),
-unless a later stage is named. Figures are in the README's table of results.
+unless a later stage is named. Since stage 2 the core in that configuration is the extracted
+layout. Figures are in the README's table of results.
 
 Findings on the plan
 --------------------
@@ -130,6 +131,119 @@ Cases of the second review
        waveforms with a dead up comparator and with a 5 nA leak in the core fail the total
        figure; neither case was run on the transistors.
 
+Findings on stage 1 and on the plan for stages 2 and 3
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Noise at tt is 1136 e-, not 360 e-: 65% of the power at va lies above the 9 MHz loop
+       crossover, where the Rz zero flattens the OTA's gain.
+     - serious (stretch row)
+     - Three recorded attempts on Rz and the second stage (doc/failures/ota-noise.rst)
+       reached 956 to 982 e- on the schematic. The first two missed pm_reset at ff_hot, the
+       third cost 53 uW of active power and most of the margin of loop_bw and pm_reset, so
+       the stage-1 OTA was kept and drawn. Cc is now 1.15 pF.
+     - noise bench at tt on the extracted core, stretch row, listed in signoff/pending with
+       its best figure.
+   * - 14
+     - The comparator bench measured nothing in 9 of 12 mismatch samples at ss_cold.
+     - serious
+     - Decisions at the found threshold plus or minus 1 mV, offset search over 25 mV. The
+       25-sample runs then showed a real hysteresis of over 1 mV and an offset of 20.04 mV
+       (doc/failures/comparator-mismatch.rst): the strongarm's tail node is now reset and
+       the preamp current doubled.
+     - comparator bench, 25 samples at ss_cold and ss_hot (row comparator_offset_mismatch).
+   * - 15
+     - Offsets were never run under mismatch.
+     - minor
+     - Rows for the OTA offset (at most 2.4 mV) and the comparators' offset (at most 20 mV)
+       in every one of 25 samples.
+     - ota and comparator benches, rows ota_offset_mismatch and comparator_offset_mismatch
+       at ss_cold and ss_hot.
+   * - 16
+     - The model has no charge gain, and Cf nominal differs from the circuit's by up to 1.4
+       packets over the ramp.
+     - serious
+     - g measured on the extracted core with a known charge (stage 3). The ramp's count
+       check already takes Cf as the replica's MIM units plus the wiring that the
+       extraction puts between pdin and va.
+     - ramp bench (cf_wiring_ff printed); the model bench in stage 3.
+   * - 17
+     - The model's planned accuracies overspend model_residue at ff_hot.
+     - serious
+     - The model is driven by the transistor ramp's measured charge and runs noiseless.
+     - stage 3, model bench.
+   * - 18
+     - model_count as a clock-by-clock figure is near chance.
+     - serious
+     - residue_err_pct on x = m + lambda and count_diff at the end of the ramp.
+     - stage 3, model bench.
+   * - 19
+     - The loop bench instantiated the OTA and the network apart, so pm and pm_reset never
+       saw the extracted core.
+     - serious
+     - core has an ota_out port, joined to va in afe.spice; the loop bench opens the loop
+       between the two ports.
+     - loop bench on the extracted core, rows pm, pm_reset, loop_bw, every corner.
+   * - 20
+     - Under a layout fault only nets labelled in the top cell can be probed.
+     - serious
+     - plate_a, plate_b, dummy, as_b and bs_b are nets of the core (ports of packet) and
+       carry labels in the core's top cell.
+     - signoff extract (the five nets in build/extracted/core.spice); ramp and step benches
+       probe them on the extracted core.
+   * - 21
+     - DR at 125 C is overstated without the dark current's shot noise.
+     - minor
+     - q_floor holds the shot noise over the record.
+     - stage 3, dr_db.
+   * - 22
+     - Signoff cannot see the common centroid.
+     - minor
+     - A pytest of the layout script's placement.
+     - tests/python/test_layout.py: equal centroids (whole array, by row and by column) and
+       exposed edges of the Cp and Cf units, equal plate A and dummy wires; an AABB
+       placement is rejected.
+   * - 23
+     - core.limits.toml was not in the lock.
+     - minor
+     - Copied from the lock and included by signoff/core.toml.
+     - signoff lock check in both configurations.
+   * - 24
+     - CI time could reach 20 to 32 minutes.
+     - minor
+     - The circuit fault is aimed at loop_bw (the loop bench, 5 s a corner), the layout fault
+       at lvs. Every bench's CPU time is measured.
+     - the README's table of bench times. The step bench on the extracted core takes about
+       110 s of CPU and the ramp about 230 s, both over their budgets.
+
+Changes found in stage 2
+------------------------
+
+Packet balance after extraction
+  The first extraction gave disc of 2.26% up and 5.82% down at tt. Plate B's bottom plate
+  coupled 9.2 fF to va's, which adds to Cf during a down dump and stays on plate B, and
+  plate A's wiring to still nodes exceeded the dummy's by 8.6 fF. Grounded met3 now runs
+  between the Cp and Cf bottom plates, the dummy has a 2.05 um MIM trim to vss, and the Cf
+  units (4.74 um) are centred on the extracted wiring (doc/failures/layout-packet-balance.rst).
+
+Step bench stimulus
+  The residue after reset sits up to 0.45 packet below vmid at ff, 1.62 V, 125 C, so the
+  down instance takes 40 fC before its first sample, not 60 fC, and its step still lands on
+  the second to fourth clock at every corner and crossing.
+
+Co-simulation time step
+  A rejected ngspice time step after Icarus had advanced voided one mismatch sample. The
+  controller's time precision is 100 ps (doc/failures/cosim-time-reversal.rst).
+
 Changes to the plan found in stage 1
 ------------------------------------
 
@@ -160,9 +274,8 @@ Step bench stimulus
   first sample, and the clock starts high, so that a falling edge comes while pd is high.
 
 Loop bench
-  The core is split into the OTA and core_network, so that the loop bench can open the loop
-  at the OTA's output with Tian's double injection while every other part of the core stays
-  in place.
+  The core was split into the OTA and core_network, so that the loop bench could open the
+  loop at the OTA's output. Since stage 2 the core has an ota_out port instead (finding 19).
 
 Solver tolerance
   The whole-circuit benches run at ngspice's default reltol. With a first-cut OTA, disc at tt
