@@ -47,10 +47,10 @@ signoff: rtl layout
 
 test: rtl rtl-test pytest signoff
 
-# whole-circuit ramp at typical, with its plot
-ramp: rtl
-	$(SIGNOFF) sim $(CONFIG) ramp --corner tt
-	$(PYTHON) scripts/plot_ramp.py $(BUILD)/signoff/mimtally.sim.ramp/spec/ramp/tt doc/ramp_tt.png
+# whole-circuit ramp at typical on the extracted core, with its plot
+ramp: rtl layout
+	$(SIGNOFF) sim $(CONFIG) ramp --corner tt --out $(BUILD)/ramp
+	$(PYTHON) scripts/plot_ramp.py $(BUILD)/ramp/spec/ramp/tt doc/ramp_tt.png "extracted core"
 
 # noise spectrum at typical on the extracted core, and the core's layout
 noise-plot: rtl layout

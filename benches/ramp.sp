@@ -1,5 +1,8 @@
 mimtally ramp: the whole circuit counts a 0 to 60 nA photodiode ramp over 100 clocks
 .include column.spice
+* the KLU sparse solver: run side by side at tt, the step bench took 48 s of CPU with it and
+* 65 s with the default solver, its figures within 0.003 % of a packet and 0.01 ns
+.options klu
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

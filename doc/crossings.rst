@@ -12,7 +12,7 @@ the tables of ``make crossings``; edit the script, not the file.
 .. csv-table::
    :header: bench, row, crossing, value (limit), status
 
-   step, disc, "ss, 1.62 V, -40 C, res and cap low", "0.7504 % (at most 2)", met
+   step, disc, "ss, 1.62 V, -40 C, res and cap low", "0.7481 % (at most 2)", met
    loop, pm, "ss, 1.62 V, -40 C, res and cap low", "78.324 deg (at least 55)", met
    loop, pm_reset, "ss, 1.62 V, -40 C, res and cap low", "52.744 deg (at least 45)", met
    ota, ota_gain, "ss, 1.62 V, -40 C, res and cap low", "88.662 dB (at least 80)", met
@@ -20,21 +20,21 @@ the tables of ``make crossings``; edit the script, not the file.
    loop, loop_bw, "ss, 1.62 V, -40 C, res and cap low", "12.033 MHz (at least 7)", met
    loop, reset_switch, "ss, 1.62 V, -40 C, res and cap low", "239.7 ohm (at most 300)", met
    step, strobe_margin, "ss, 1.62 V, -40 C, res and cap low", "14.187 ns (at least 5)", met
-   step, window_margin, "ss, 1.62 V, -40 C, res and cap low", "25.587 ns (at least 10)", met
+   step, window_margin, "ss, 1.62 V, -40 C, res and cap low", "25.614 ns (at least 10)", met
    phases, non_overlap, "ss, 1.62 V, -40 C, res and cap low", "8.6 ns (at least 3)", met
    phases, phase_overlap, "ss, 1.62 V, -40 C, res and cap low", "0 pairs (at most 0)", met
    comparator, comparator_delay, "ss, 1.62 V, -40 C, res and cap low", "1.4808 ns (at most 20)", met
    comparator, comparator_kick, "ss, 1.62 V, -40 C, res and cap low", "3.8942 mV (at most 10)", met
    comparator, comparator_offset, "ss, 1.62 V, -40 C, res and cap low", "0.054932 mV (at most 20)", met
    bias, bias_settle, "ss, 1.62 V, -40 C, res and cap low", "0.488 us (at most 1)", met
-   step, disc, "ss, 1.62 V, 125 C, res and cap low", "0.6812 % (at most 2)", met
+   step, disc, "ss, 1.62 V, 125 C, res and cap low", "0.6813 % (at most 2)", met
    loop, pm, "ss, 1.62 V, 125 C, res and cap low", "70.748 deg (at least 55)", met
    loop, pm_reset, "ss, 1.62 V, 125 C, res and cap low", "46.964 deg (at least 45)", met
    ota, ota_gain, "ss, 1.62 V, 125 C, res and cap low", "86.344 dB (at least 80)", met
    ota, ota_offset, "ss, 1.62 V, 125 C, res and cap low", "0.0744 mV (at most 2.4)", met
    loop, loop_bw, "ss, 1.62 V, 125 C, res and cap low", "7.3186 MHz (at least 7)", met
    loop, reset_switch, "ss, 1.62 V, 125 C, res and cap low", "124.66 ohm (at most 300)", met
-   step, strobe_margin, "ss, 1.62 V, 125 C, res and cap low", "15.677 ns (at least 5)", met
+   step, strobe_margin, "ss, 1.62 V, 125 C, res and cap low", "15.684 ns (at least 5)", met
    step, window_margin, "ss, 1.62 V, 125 C, res and cap low", "28.184 ns (at least 10)", met
    phases, non_overlap, "ss, 1.62 V, 125 C, res and cap low", "9.41 ns (at least 3)", met
    phases, phase_overlap, "ss, 1.62 V, 125 C, res and cap low", "0 pairs (at most 0)", met
@@ -87,7 +87,7 @@ the tables of ``make crossings``; edit the script, not the file.
    comparator, comparator_kick, "ff, 1.98 V, 125 C, res and cap high", "1.837 mV (at most 10)", met
    comparator, comparator_offset, "ff, 1.98 V, 125 C, res and cap high", "0.079346 mV (at most 20)", met
    bias, bias_settle, "ff, 1.98 V, 125 C, res and cap high", "0.539 us (at most 1)", met
-   step, disc, "tt, 1.8 V, 27 C, res and cap high", "0.4554 % (at most 2)", met
+   step, disc, "tt, 1.8 V, 27 C, res and cap high", "0.4553 % (at most 2)", met
    loop, pm, "tt, 1.8 V, 27 C, res and cap high", "87.889 deg (at least 55)", met
    loop, pm_reset, "tt, 1.8 V, 27 C, res and cap high", "60.134 deg (at least 45)", met
    ota, ota_gain, "tt, 1.8 V, 27 C, res and cap high", "88.842 dB (at least 80)", met
@@ -95,7 +95,7 @@ the tables of ``make crossings``; edit the script, not the file.
    loop, loop_bw, "tt, 1.8 V, 27 C, res and cap high", "9.1815 MHz (at least 7)", met
    loop, reset_switch, "tt, 1.8 V, 27 C, res and cap high", "45.459 ohm (at most 300)", met
    step, strobe_margin, "tt, 1.8 V, 27 C, res and cap high", "10.144 ns (at least 5)", met
-   step, window_margin, "tt, 1.8 V, 27 C, res and cap high", "18.441 ns (at least 10)", met
+   step, window_margin, "tt, 1.8 V, 27 C, res and cap high", "18.446 ns (at least 10)", met
    phases, non_overlap, "tt, 1.8 V, 27 C, res and cap high", "6.04 ns (at least 3)", met
    phases, phase_overlap, "tt, 1.8 V, 27 C, res and cap high", "0 pairs (at most 0)", met
    comparator, comparator_delay, "tt, 1.8 V, 27 C, res and cap high", "0.86702 ns (at most 20)", met

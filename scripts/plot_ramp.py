@@ -12,7 +12,7 @@ from ramp_figures import COLUMNS, CLOCKS  # noqa: E402
 from waveforms import read_wrdata, sample_clocks  # noqa: E402
 
 
-def main(run_dir, output):
+def main(run_dir, output, netlist):
     trace = read_wrdata(os.path.join(run_dir, "ramp.dat"), COLUMNS)
     sampled = sample_clocks(trace, CLOCKS, ["va", "vmid", "vs", "charge"])
     x = sampled["count"] - sampled["count"][0] + sampled["residue"] - sampled["residue"][0]
@@ -27,12 +27,12 @@ def main(run_dir, output):
     axes[2].set_xlabel("time (us)")
     for axis in axes:
         axis.grid(True, linewidth=0.3)
-    figure.suptitle("ramp 0 to 60 nA over 100 clocks, schematic, tt", fontsize=10)
+    figure.suptitle(f"ramp 0 to 60 nA over 100 clocks, {netlist}, tt", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_ramp.py RUN_FOLDER OUTPUT.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4:
+        sys.exit("usage: plot_ramp.py RUN_FOLDER OUTPUT.png NETLIST_LABEL")
+    main(sys.argv[1], sys.argv[2], sys.argv[3])

@@ -26,13 +26,16 @@ Integrator Design", IEEE Transactions on Circuits and Systems I, 59(7), 2012.
 
 The analog front end (cells/afe.spice) holds the core, two comparators, bias and phases. The
 core (cells/core.spice) holds the OTA, the packet network, Cf, the reset switch from va to S
-and the park switch that holds S at vmid in power-down.
+and the park switch that holds S at vmid in power-down. The core is drawn (layout/core.py) and
+every bench simulates its extracted netlist. The OTA's output leaves the core as ota_out,
+which afe.spice joins to va, so the loop bench can open the loop between two ports of the
+drawn core.
 
 | Block | File | Ports |
 |---|---|---|
 | ota | cells/ota.spice | vdda vss inp inn out nbias pd |
-| packet | cells/packet.spice | vdda vss vmid vrefp vrefn s p_pre p_as p_am p_bm p_bs |
-| core | cells/core.spice | vdda vss vmid vrefp vrefn pdin va nbias pd rst p_pre p_as p_am p_bm p_bs |
+| packet | cells/packet.spice | vdda vss vmid vrefp vrefn s p_pre p_as p_am p_bm p_bs plate_a plate_b dummy as_b bs_b |
+| core | cells/core.spice, layout/core.py | vdda vss vmid vrefp vrefn pdin va ota_out nbias pd rst p_pre p_as p_am p_bm p_bs |
 | comparator | cells/comparator.spice | vdda vss clk pd inp inn out |
 | bias | cells/bias.spice | vdda vss iref pd nbias |
 | phases | cells/phases.spice | vdda vss clk pd rst dump_up dump_dn p_pre p_as p_am p_bm p_bs strobe |
@@ -46,63 +49,110 @@ with up and dn both high nothing moves and nothing is counted.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated
-wire loads, no layout), from one `signoff run signoff/mimtally.toml` over the corners tt
-(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
-That run is `.ci/run` on a clean clone of commit babf6e3, with an empty HOME. The bench
-that made each figure is named in its row. Rows of the specification come first (count_typ to
-noise), then the project's own rows.
+Every figure below comes from one `.ci/run` on a clean clone of commit 3c5e4b1 with an empty
+HOME, which ran `signoff run` on signoff/core.toml (SIGNOFF PASS) and signoff/mimtally.toml
+(SIGNOFF OPEN) over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
+125 C) and ff_hot (1.98 V, 125 C). The core is the extracted layout (capacitance only) in
+every bench that holds it. The comparators, bias and phases are schematics with junction
+areas and estimated wire loads, and the ota bench runs the OTA's schematic alone. Rows of the
+specification come first, then the project's own rows.
 
-| Row | Bench | Limit | Unit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|---|---|
-| count_typ | ramp | at most 0 | clocks | 0 | | | |
-| count | ramp | at most 0 | clocks | 0 | 0 | 0 | 0 |
-| headroom | ramp | at least 0.2 | V | 0.488 | 0.341 | 0.321 | 0.625 |
-| disc | step | at most 2 | % | 0.322 | 0.366 | 0.256 | 0.354 |
-| disc_mismatch, worst of 25 samples | step | at most 2 | % | | 1.13 | 1.07 | |
-| pm | loop | at least 55 | deg | 82.0 | 95.7 | 84.5 | 70.9 |
-| pm_reset | loop | at least 45 | deg | 61.2 | 52.6 | 62.9 | 52.7 |
-| wake | wake | at most 5 | us | 1.65 | 1.65 | 1.65 | 1.65 |
-| power | power | at most 220 | uW | 153 | | | |
-| pd_current | power | at most 2 | uA | | | | 0.233 |
-| noise (stretch) | noise | at most 300 | e- rms | 1136 | | | |
-| ota_gain | ota | at least 80 | dB | 88.8 | 88.5 | 86.2 | 80.9 |
-| ota_offset (systematic) | ota | at most 2.4 | mV | 0.028 | 0.038 | 0.078 | 0.055 |
-| loop_bw | loop | at least 7 | MHz | 9.23 | 14.6 | 7.56 | 7.40 |
-| reset_switch | loop | at most 300 | ohm | 45 | 237 | 124 | 29 |
-| strobe_margin | step | at least 5 | ns | 10.2 | 14.3 | 15.7 | 8.74 |
-| window_margin | step | at least 10 | ns | 18.4 | 25.6 | 28.2 | 15.9 |
-| non_overlap | phases | at least 3 | ns | 6.04 | 8.60 | 9.41 | 5.19 |
-| phase_overlap | phases | at most 0 | pairs | 0 | 0 | 0 | 0 |
-| comparator_delay | comparator | at most 20 | ns | 0.93 | 1.92 | 1.36 | 0.68 |
-| comparator_kick | comparator | at most 10 | mV | 0.88 | 0.72 | 0.75 | 1.14 |
-| comparator_offset (systematic) | comparator | at most 20 | mV | 0.10 | 0.023 | 0.070 | 0.12 |
-| bias_settle | bias | at most 1 | us | 0.43 | 0.41 | 0.47 | 0.45 |
+| Row | Bench | Netlist | Limit | Unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| count_typ | ramp | extracted core | at most 0 | clocks | 0 | | | |
+| count | ramp | extracted core | at most 0 | clocks | 0 | 0 | 0 | 0 |
+| headroom | ramp | extracted core | at least 0.2 | V | 0.498 | 0.349 | 0.326 | 0.637 |
+| disc | step | extracted core | at most 2 | % | 0.076 | 0.354 | 0.461 | 0.668 |
+| disc_core (signoff/core.toml) | step | extracted core | at most 2 | % | 0.080 | 0.355 | 0.461 | 0.671 |
+| disc_up_pct, disc_dn_pct (core.toml run) | step | extracted core | | % | 0.080, 0.057 | 0.140, 0.355 | 0.103, 0.461 | 0.038, 0.671 |
+| disc_mismatch, worst of 25 samples | step | extracted core | at most 2 | % | | 1.10 | 1.20 | |
+| pm | loop | extracted core | at least 55 | deg | 80.6 | 93.6 | 82.9 | 69.8 |
+| pm_reset | loop | extracted core | at least 45 | deg | 58.9 | 51.7 | 61.0 | 50.7 |
+| wake | wake | extracted core | at most 5 | us | 1.65 | 1.65 | 1.65 | 1.65 |
+| power | power | extracted core | at most 220 | uW | 153 | | | |
+| pd_current | power | extracted core | at most 2 | uA | | | | 0.233 |
+| noise (stretch) | noise | extracted core | at most 300 | e- rms | 1068 | | | |
+| core_area (reported) | lvs | drawn core | | um2 | 9088 | | | |
+| ota_gain | ota | OTA schematic | at least 80 | dB | 88.8 | 88.7 | 86.3 | 80.9 |
+| ota_offset (systematic) | ota | OTA schematic | at most 2.4 | mV | 0.026 | 0.036 | 0.074 | 0.052 |
+| ota_offset_mismatch, worst of 25 | ota | OTA schematic | at most 2.4 | mV | | 1.91 | 1.94 | |
+| loop_bw | loop | extracted core | at least 7 | MHz | 9.05 | 14.0 | 7.38 | 7.35 |
+| reset_switch | loop | extracted core | at most 300 | ohm | 45 | 240 | 125 | 29 |
+| strobe_margin | step | extracted core | at least 5 | ns | 10.1 | 14.2 | 15.7 | 8.71 |
+| window_margin | step | extracted core | at least 10 | ns | 18.4 | 25.6 | 28.2 | 15.9 |
+| non_overlap | phases | schematic | at least 3 | ns | 6.04 | 8.60 | 9.41 | 5.19 |
+| phase_overlap | phases | schematic | at most 0 | pairs | 0 | 0 | 0 | 0 |
+| comparator_delay | comparator | schematic | at most 20 | ns | 0.87 | 1.48 | 1.29 | 0.65 |
+| comparator_kick | comparator | schematic | at most 10 | mV | 3.75 | 3.89 | 5.84 | 1.84 |
+| comparator_offset (systematic) | comparator | schematic | at most 20 | mV | 0.055 | 0.055 | 0.043 | 0.079 |
+| comparator_offset_mismatch, worst of 25 | comparator | schematic | at most 20 | mV | | 6.62 | 7.93 | |
+| bias_settle | bias | schematic | at most 1 | us | 0.50 | 0.49 | 0.56 | 0.54 |
 
-The verdict of that run is SIGNOFF OPEN: every row above is met except the noise stretch
-row, which gates nothing, and the rows of the model, the controller's bench and its flow are
-not built yet.
+The verdict of that run is SIGNOFF PASS for signoff/core.toml (DRC clean in KLayout and Magic,
+LVS matched with 81 devices and 16 ports, the layout fault caught) and SIGNOFF OPEN for
+signoff/mimtally.toml: every row above is met except the noise stretch row, which gates
+nothing, the circuit fault is caught, and the rows of the model, the controller's bench and
+its flow are not built yet. They stand in [signoff/pending](signoff/pending) with every
+other open item. The whole `.ci/run` took 985 s of wall time on 8 cores.
 
-The model, the controller's full bench and flow, and the drawn core are later stages; their
-rows stand in [signoff/pending](signoff/pending) with every other open item.
+The shortest bench of every block also ran at seven crossings of the specification's ranges
+(`make crossings`, outside CI); all 105 row results there are met, and doc/crossings.rst
+holds them.
+
+![noise at tt](doc/noise_tt.png)
+
+The noise spectrum at va (top) and its integral as charge on Cf (bottom) come from the noise
+bench at tt on the extracted core (`make noise-plot`). 86% of the noise power lies
+above the 9 MHz loop crossover (396 e- integrate to 10 MHz). Three attempts to lower it are
+recorded in
+doc/failures/ota-noise.rst; none was kept, for the reasons given there.
+
+## Layout of the core
+
+![core layout](doc/core_layout.png)
+
+layout/core.py draws the core with gdstk (`make layout` writes build/gds/core.gds): Cp and
+Cf as one 4 x 4 common-centroid array of MIM units (rows ABBA, BAAB, BAAB, ABBA, A for Cp),
+the packet switches and plate A's dummy in a row below it, the reset switch to the right of
+the array, and the OTA of layout/ota.py to the right. The plot is made by `make layout-plot`
+from that GDS. The core measures 157.8 x 57.6 um, 9088 um2.
+
+| Part | As drawn |
+|---|---|
+| Cp | eight 4.85 um units, plate A on the top plates (met4), plate B on the bottom plates (met3) |
+| Cf | eight 4.74 um units on the same centres, S on the top plates, va on the bottom plates; the smaller unit balances the extracted wiring between S and va (42 fF) against that between the plates of Cp (24 fF) |
+| shield | grounded met3 between the bottom plates and wires of Cp and those of Cf |
+| dummy | plate A's wire and switch load repeated, with a 2.05 um MIM to vss that matches plate A's extracted capacitance to still nodes |
+| OTA | input pair as eight two-finger units ABBAABBA with end dummies, load mirror interdigitated with dummies, Cc (1.15 pF) and Rz beside the second stage |
+
+Every port is labelled on metal in the top cell, and so are the nets that benches probe
+(plate_a, plate_b, dummy, as_b, bs_b). tests/python/test_layout.py checks the placement that
+no sign-off check sees: equal centroids and exposed edges of the Cp and Cf units, and equal
+lengths of plate A's wire and the dummy's.
 
 ## Use
 
 ```
-make ramp    # whole-circuit ramp at tt; writes doc/ramp_tt.png (va, count, x = m + λ)
-make test    # what CI runs: build the controller, its Icarus test, pytest, signoff run
+make all          # the controller for d_cosim and the core's layout, build/gds/core.gds
+make test         # what CI runs: build, the controller's Icarus test, pytest, signoff run
+make ramp         # whole-circuit ramp at tt on the extracted core; writes doc/ramp_tt.png
+make noise-plot   # noise bench at tt on the extracted core; writes doc/noise_tt.png
+make layout-plot  # doc/core_layout.png from build/gds/core.gds
+make crossings    # each block's shortest bench at seven crossings; writes doc/crossings.rst
 ```
 
 The project needs `signoff`, its sign-off command (`signoff help`), on the PATH, with
-ngspice 45, Icarus Verilog 13 and the sky130A kit under PDK_ROOT. The last line of a
-`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
-that failed is listed in signoff/pending, which `make test` prints at the end. `.ci/run`
-installs the Python packages (numpy, scipy, pytest, matplotlib) and runs `make test`.
+ngspice 45, Icarus Verilog 13, KLayout, Magic and the sky130A kit under PDK_ROOT. The last
+line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that all that failed is listed in signoff/pending, which `make test` prints at the end.
+`.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib, gdstk) and runs
+`make test`.
 
 ![ramp at tt](doc/ramp_tt.png)
 
-The plot was made by `make ramp` on the schematic at tt; the residue is read at the sample
-instants of the count check.
+The plot comes from the ramp bench at tt on the extracted core, the run whose CPU time is
+given under Benches, drawn by scripts/plot_ramp.py (as `make ramp` does); the residue is
+read at the sample instants of the count check.
 
 ## Benches
 
@@ -110,37 +160,45 @@ Each bench is a plain ngspice deck under benches/ that drives the macro as the s
 references through 1 kohm with 10 pF, 2 uA of iref from a kit PMOS mirror, clk and pd
 through kit buffers, the photodiode as an ideal current beside a kit n+/p-well diode of
 527 um2, 200 fF of kit MIM on va, and the controller from its RTL in d_cosim under Icarus
-with its outputs through kit buffers. Measurement scripts under scripts/ are tested by
-pytest under tests/python. CPU time is user time of one `signoff sim` run at tt, one ngspice
-thread.
+with its outputs through kit buffers. Every bench that holds the core simulates its
+extracted netlist. Measurement scripts under scripts/ are tested by pytest under
+tests/python. CPU time is the user time of one `signoff sim CONFIG BENCH --corner tt`
+run, one ngspice thread, on this tree (the decks of the commit that the Results name), with
+at most three other runs on the machine at once.
 
 | Bench | What it runs | Figures | CPU at tt |
 |---|---|---|---|
-| ramp | the whole circuit, 0 to 60 nA over 100 clocks after ready | miscount, miscount_step, headroom_v | 118 s |
-| step | two columns with 60 nA out of and into S, six clocks after ready | disc_pct (worse of disc_up_pct and disc_dn_pct), strobe_margin_ns, window_margin_ns | 35 s |
-| loop | AC loop gain at the OTA output by Tian's double injection: Cp off S, Cp on S, reset switch closed | pm_deg, pm_reset_deg, loop_bw_mhz, reset_switch_ohm | 5 s |
-| wake | 3 us of power-down, then release | wake_us, bias_settle_us, va_settle_us, iref_settle_us | 21 s |
-| power | 10 us of power-down with the clock running, then 20 clocks at 60 nA | pd_ua, active_uw | 53 s |
-| noise | .noise at va with no packet events, 100 kHz to 1 GHz, times Cf | qn_e | 2 s |
-| ota | OTA alone with its loads | ota_gain_db, ota_offset_mv, loop and reset margins, ota_idd_ua | 8 s |
-| comparator | both comparators at 0.6 V and 1.2 V, 1 mV decisions, offset search | cmp_delay_ns, cmp_kick_mv, cmp_offset_mv, cmp_power_uw | 18 s |
+| ramp | the whole circuit, 0 to 60 nA over 100 clocks after ready | miscount, miscount_step, headroom_v | 229 s |
+| step | two columns with 60 nA out of and into S, six clocks after ready | disc_pct (worse of disc_up_pct and disc_dn_pct), strobe_margin_ns, window_margin_ns | 84 s |
+| loop | AC loop gain at the OTA output by Tian's double injection: Cp off S, Cp on S, reset switch closed | pm_deg, pm_reset_deg, loop_bw_mhz, reset_switch_ohm | 11 s |
+| wake | 3 us of power-down, then release | wake_us, bias_settle_us, va_settle_us, iref_settle_us | 32 s |
+| power | 10 us of power-down with the clock running, then 20 clocks at 60 nA | pd_ua, active_uw | 79 s |
+| noise | .noise at va with no packet events, 100 kHz to 1 GHz, times Cf | qn_e | 5 s |
+| ota | OTA schematic alone with its loads | ota_gain_db, ota_offset_mv, loop and reset margins, ota_idd_ua | 6 s |
+| comparator | both comparators at 0.6 V and 1.2 V, offset search, then decisions at the found threshold plus and minus 1 mV | cmp_delay_ns, cmp_kick_mv, cmp_offset_mv, cmp_power_uw | 16 s |
 | phases | phases with estimated loads through up, down, both and reset cycles | t_no_ns, strobe_margin_ns, window_margin_ns, phases_overlap | 27 s |
 | bias | bias with the OTA's sinks as load | nbias_v, bias_settle_us, bias_pd_na | 2 s |
 
-The ramp and step times are from `signoff sim` runs at tt on a clean clone of commit babf6e3;
-the other benches' times are from earlier runs of the same decks. The step bench is over its
-30 s budget: it simulates two whole columns of about 300 devices each for eleven clocks, four
-of which are the reset that the controller requires. The ramp took 118 s here, and five
-earlier runs of the same deck and seed took 123 to 228 s, so it is at times over its
-3 minutes; the spread comes from the machine, not the deck. The whole of `.ci/run`, with 25
-mismatch samples of the step bench at ss_cold and ss_hot, took 359 s of wall time on 8 cores
-(the run that the Results name; an earlier run of the same benches took 613 s).
+Two benches are over their budgets (at most 45 s a run for the step bench on the extracted
+core, at most 3 minutes for the ramp). The step bench took 84 s in the run of the table, and
+48 s in a run of the same deck side by side with a copy on ngspice's default solver, which
+took 65 s; the machine's speed varies by more than a third from run to run. It simulates two
+whole columns for eleven clocks, four of which are the reset that the controller requires,
+and three quarters of its transient time goes into loading the matrix, that is evaluating
+the transistor models (ngspice's rusage). The ramp took 229 s with KLU and 231 s in a run
+without it: 100 clocks of one column. Neither bench was shortened, since the four reset
+clocks, the six clocks of the step and the hundred of the ramp are what their rows judge.
+The whole of `.ci/run` on a clean clone, with 25 mismatch samples of the step, ota and
+comparator benches at ss_cold and ss_hot, took 985 s of wall time on 8 cores, under its
+30 minutes.
 
 A sample instant is 5 ns before each falling edge of clk after ready, where λ pairs with the
 count before that edge. The ramp's miscount compares the total count since ready with
 round(Q/(Cf·Vs) - (λ - λ0)) at every clock, where Q is the charge that the photodiode source
-and junction took from S and Cf is the kit MIM's value at the corner, so a dead comparator or
-a leak inside the core is counted. The step bench takes every count step with no step beside
+and junction took from S. Cf is the value at the corner of a replica of the eight drawn Cf
+units in the deck, plus the wiring capacitance between pdin and va that the extraction puts
+in the run's netlist (42 fF at tt); the script refuses a replica whose units differ from the
+core's. So a dead comparator or a leak inside the core is counted. The step bench takes every count step with no step beside
 it and compares the increment of x across it with the mean of its two neighbours.
 
 ## Layout of the project
@@ -148,10 +206,12 @@ it and compares the increment of x across it with the mean of its two neighbours
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block |
+| layout/ | the core's gdstk script (core.py), the OTA's (ota.py) and the two device functions (devices.py) |
 | rtl/ | controller and its d_cosim wrapper |
 | benches/ | ngspice decks, and the column fixture that they share |
-| scripts/ | measurement scripts run after a deck, and the ramp plot |
+| scripts/ | measurement scripts run after a deck, the plots and the crossings table |
 | sizing/ | gm/ID sweep script and the tables it generated |
-| signoff/ | sign-off configuration, the locked limits, the pending list |
-| tests/ | pytest tests of the scripts, the controller's Icarus bench |
-| doc/ | design review, failure notes, plots |
+| signoff/ | sign-off configurations (mimtally.toml, core.toml), the locked limits, the pending list |
+| crossings/ | the configuration of the seven crossings, run by `make crossings` outside CI |
+| tests/ | pytest tests of the scripts and the layout's placement, the controller's Icarus bench, the planted faults (tests/faults/) |
+| doc/ | design review, crossings table, failure notes, plots |
