@@ -101,6 +101,12 @@ def via_stack(cell, x, y, bottom, top):
     return shape
 
 
+def at_least(low, high, length):
+    """The span [low, high] grown evenly at both ends to at least length."""
+    grow = max(0.0, (length - (high - low)) / 2)
+    return low - grow, high + grow
+
+
 def contact_strip(cell, x0, x1, y0, y1, m1_width=0.23, pad_pitch=None):
     """Licons, li, mcons and met1 on a vertical strip of diffusion or tap [x0, x1] x [y0, y1].
 
@@ -111,12 +117,8 @@ def contact_strip(cell, x0, x1, y0, y1, m1_width=0.23, pad_pitch=None):
     licons = cuts(y0, y1, CUT, LICON_PITCH, 0.06)
     for y in licons:
         pad(cell, LICON, xc, y, CUT)
-    li_low = min(licons) - CUT / 2 - 0.08
-    li_high = max(licons) + CUT / 2 + 0.08
     # li area rule, 0.0561 um2
-    if li_high - li_low < 0.5:
-        grow = (0.5 - (li_high - li_low)) / 2
-        li_low, li_high = li_low - grow, li_high + grow
+    li_low, li_high = at_least(min(licons) - CUT / 2 - 0.08, max(licons) + CUT / 2 + 0.08, 0.5)
     rect(cell, LI, xc - CUT / 2, li_low, xc + CUT / 2, li_high)
     if pad_pitch:
         pads = []
@@ -127,12 +129,8 @@ def contact_strip(cell, x0, x1, y0, y1, m1_width=0.23, pad_pitch=None):
     mcons = cuts(li_low, li_high, CUT, MCON_PITCH, 0.0)
     for y in mcons:
         pad(cell, MCON, xc, y, CUT)
-    m1_low = min(mcons) - CUT / 2 - 0.06
-    m1_high = max(mcons) + CUT / 2 + 0.06
     # met1 area rule, 0.083 um2 on a 0.23 strip
-    if m1_high - m1_low < 0.37:
-        grow = (0.37 - (m1_high - m1_low)) / 2
-        m1_low, m1_high = m1_low - grow, m1_high + grow
+    m1_low, m1_high = at_least(min(mcons) - CUT / 2 - 0.06, max(mcons) + CUT / 2 + 0.06, 0.37)
     return rect(cell, MET1, xc - m1_width / 2, m1_low, xc + m1_width / 2, m1_high)
 
 
