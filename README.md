@@ -49,12 +49,15 @@ with up and dn both high nothing moves and nothing is counted.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 3c5e4b1 with an empty
+Every figure below comes from one `.ci/run` on a clean clone of commit 8355e15 with an empty
 HOME, which ran `signoff run` on signoff/core.toml (SIGNOFF PASS) and signoff/mimtally.toml
 (SIGNOFF OPEN) over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
 125 C) and ff_hot (1.98 V, 125 C). The core is the extracted layout (capacitance only) in
 every bench that holds it. The comparators, bias and phases are schematics with junction
-areas and estimated wire loads, and the ota bench runs the OTA's schematic alone. Rows of the
+areas and estimated wire loads, and the ota bench runs the OTA's schematic alone. signoff's
+table for signoff/mimtally.toml marks these rows "met on the schematic"; their decks hold
+schematic cells beside the core, and each run folder's cells.spice opens the core with
+"core, extracted by Magic". Rows of the
 specification come first, then the project's own rows.
 
 | Row | Bench | Netlist | Limit | Unit | tt | ss_cold | ss_hot | ff_hot |
@@ -79,7 +82,7 @@ specification come first, then the project's own rows.
 | loop_bw | loop | extracted core | at least 7 | MHz | 9.05 | 14.0 | 7.38 | 7.35 |
 | reset_switch | loop | extracted core | at most 300 | ohm | 45 | 240 | 125 | 29 |
 | strobe_margin | step | extracted core | at least 5 | ns | 10.1 | 14.2 | 15.7 | 8.71 |
-| window_margin | step | extracted core | at least 10 | ns | 18.4 | 25.6 | 28.2 | 15.9 |
+| window_margin | step | extracted core | at least 10 | ns | 18.5 | 25.6 | 28.2 | 15.9 |
 | non_overlap | phases | schematic | at least 3 | ns | 6.04 | 8.60 | 9.41 | 5.19 |
 | phase_overlap | phases | schematic | at most 0 | pairs | 0 | 0 | 0 | 0 |
 | comparator_delay | comparator | schematic | at most 20 | ns | 0.87 | 1.48 | 1.29 | 0.65 |
@@ -93,7 +96,7 @@ LVS matched with 81 devices and 16 ports, the layout fault caught) and SIGNOFF O
 signoff/mimtally.toml: every row above is met except the noise stretch row, which gates
 nothing, the circuit fault is caught, and the rows of the model, the controller's bench and
 its flow are not built yet. They stand in [signoff/pending](signoff/pending) with every
-other open item. The whole `.ci/run` took 985 s of wall time on 8 cores.
+other open item. The whole `.ci/run` took 810 s of wall time on 8 cores.
 
 The shortest bench of every block also ran at seven crossings of the specification's ranges
 (`make crossings`, outside CI); all 105 row results there are met, and doc/crossings.rst
@@ -189,7 +192,7 @@ the transistor models (ngspice's rusage). The ramp took 229 s with KLU and 231 s
 without it: 100 clocks of one column. Neither bench was shortened, since the four reset
 clocks, the six clocks of the step and the hundred of the ramp are what their rows judge.
 The whole of `.ci/run` on a clean clone, with 25 mismatch samples of the step, ota and
-comparator benches at ss_cold and ss_hot, took 985 s of wall time on 8 cores, under its
+comparator benches at ss_cold and ss_hot, took 810 s of wall time on 8 cores, under its
 30 minutes.
 
 A sample instant is 5 ns before each falling edge of clk after ready, where λ pairs with the
