@@ -40,6 +40,15 @@ xdn_load dn 0 0 vdda vdda dn_logic sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
+* the feedback capacitance from pdin to va that the residue reads charge with: the drawn units
+* with their extracted wiring, at this corner. Beside the noiseless 10 Mohm it is the imaginary
+* part of the feedback admittance -iphoto/v(va) at 100 kHz. At tt this gave 425.0 fF, and the
+* ramp bench's replica units with the extracted wiring 424.6 fF.
+ac lin 1 100k 100k
+let yf = -1 / v(va)
+let cf_ff = imag(yf) / (2 * pi * 100e3) * 1e15
+echo "cf_ff = $&cf_ff"
+set cf = "$&cf_ff"
 * band: 100 kHz, a few clocks of correlation, to 1 GHz, past every pole of the loop
 noise v(va) iphoto dec 20 100k 1g
 * density at va for the spectrum plot (scripts/plot_noise.py)
@@ -47,8 +56,8 @@ setplot noise1
 wrdata noise.dat onoise_spectrum
 setplot noise2
 let va_noise_v = onoise_total
-* charge on cf that the residue reads: vn times cf, with cf at its nominal 400 fF
-let qn_e = va_noise_v * 400e-15 / 1.602e-19
+* charge on cf that the residue reads: vn times cf
+let qn_e = va_noise_v * $cf * 1e-15 / 1.602e-19
 let va_noise_uv = va_noise_v * 1e6
 echo "va_noise_uv = $&va_noise_uv"
 echo "qn_e = $&qn_e"

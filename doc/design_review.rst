@@ -151,7 +151,7 @@ Findings on stage 1 and on the plan for stages 2 and 3
        reached 956 to 982 e- on the schematic. The first two missed pm_reset at ff_hot, the
        third cost 53 uW of active power and most of the margin of loop_bw and pm_reset, so
        the stage-1 OTA was kept and drawn. Cc is now 1.15 pF.
-     - noise bench at tt on the extracted core (1068 e- in the clean-clone CI run that the
+     - noise bench at tt on the extracted core (1135 e- in the clean-clone CI run that the
        README names), stretch row, listed in signoff/pending with its best figure.
    * - 14
      - The comparator bench measured nothing in 9 of 12 mismatch samples at ss_cold.

@@ -10,14 +10,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 import matplotlib.ticker as ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
-from waveforms import read_wrdata  # noqa: E402
+from waveforms import read_figure, read_wrdata  # noqa: E402
 
-CF = 400e-15
 ELECTRON = 1.602e-19
 
 
-def integrated_electrons(frequency, density):
-    """Charge noise on Cf in electrons rms from the lowest frequency up to each point.
+def integrated_electrons(frequency, density, cf):
+    """Charge noise on cf (farads) in electrons rms from the lowest frequency up to each point.
 
     Each interval is integrated as a power law, as ngspice integrates its noise summary.
     """
@@ -28,14 +27,16 @@ def integrated_electrons(frequency, density):
     exponent = np.where(flat, 1.0, slope + 1)
     segment = np.where(flat, low * frequency[:-1] * np.log(ratio),
                        low * frequency[:-1] * (ratio ** exponent - 1) / exponent)
-    return np.sqrt(np.concatenate(([0.0], np.cumsum(segment)))) * CF / ELECTRON
+    return np.sqrt(np.concatenate(([0.0], np.cumsum(segment)))) * cf / ELECTRON
 
 
 def main(run_dir, output, view):
     trace = read_wrdata(os.path.join(run_dir, "noise.dat"), ["density"])
     frequency = trace["time"]
     density = trace["density"]
-    charge = integrated_electrons(frequency, density)
+    # the feedback capacitance that the noise bench measured and used for qn_e
+    cf = read_figure(os.path.join(run_dir, "run.log"), "cf_ff") * 1e-15
+    charge = integrated_electrons(frequency, density, cf)
 
     figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=80)
     axes[0].loglog(frequency, density * 1e9)

@@ -37,6 +37,7 @@ def miscount(sampled, cf):
 
 MIM = re.compile(r"(?i)^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\b(.*)$")
 CAPACITOR = re.compile(r"(?i)^c\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([a-zA-Z]*)\s*$")
+ANY_CAPACITOR = re.compile(r"(?i)^c\S*\s+(\S+)\s+(\S+)\b")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
 
 
@@ -59,10 +60,12 @@ def feedback(cells_text, deck_text):
     wiring, units = 0.0, []
     for line in subcircuit(cells_text, "core"):
         line = line.strip()
-        mim, capacitor = MIM.match(line), CAPACITOR.match(line)
+        mim, capacitor, anything = MIM.match(line), CAPACITOR.match(line), ANY_CAPACITOR.match(line)
         if mim and {mim[1], mim[2]} == {"pdin", "va"}:
             units.append(size(mim[3]))
-        elif capacitor and {capacitor[1], capacitor[2]} == {"pdin", "va"}:
+        elif anything and {anything[1], anything[2]} == {"pdin", "va"}:
+            if not capacitor:
+                raise ValueError(f"cannot read {line!r}")
             unit = capacitor[4].lower()[:1]
             if unit not in SCALE:
                 raise ValueError(f"cannot read {line!r}")

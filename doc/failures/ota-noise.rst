@@ -106,3 +106,8 @@ each a change of topology or of a block other than the OTA: a zero that is only 
 reset (Rz switched), so that the integrating loop sees Rz near 1/gm6; sinks biased in strong
 inversion (lower gm/ID in the bias cell, or degenerated sinks); or less capacitance on S, which
 raises the feedback factor and allows a larger Cc at the same loop bandwidth.
+
+The figures in this note multiply the noise at va by a nominal Cf of 400 fF, as the noise
+bench did then. The bench now measures the feedback capacitance in its own deck (425 fF at tt
+on the extracted core, doc/failures/noise-bench-nominal-cf.rst), and reads 1135 e- for the
+drawn OTA; the attempts would read about 6% more on the extracted core as well.

@@ -65,6 +65,13 @@ def test_feedback_wiring_in_either_order_and_unit():
     assert ramp_figures.feedback(cells("Cw1 va pdin 0.04p"), DECK) == pytest.approx(40e-15)
 
 
+def test_unreadable_feedback_capacitor_fails():
+    with pytest.raises(ValueError):
+        ramp_figures.feedback(cells("Cw1 pdin va {cwire}"), DECK)
+    with pytest.raises(ValueError):
+        ramp_figures.feedback(cells("Cw1 pdin va 40f m=2"), DECK)
+
+
 def test_feedback_needs_the_replica_units():
     with pytest.raises(ValueError):
         ramp_figures.feedback(cells(unit="sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85"), DECK)

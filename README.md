@@ -74,7 +74,7 @@ specification come first, then the project's own rows.
 | wake | wake | extracted core | at most 5 | us | 1.65 | 1.65 | 1.65 | 1.65 |
 | power | power | extracted core | at most 220 | uW | 153 | | | |
 | pd_current | power | extracted core | at most 2 | uA | | | | 0.233 |
-| noise (stretch) | noise | extracted core | at most 300 | e- rms | 1068 | | | |
+| noise (stretch) | noise | extracted core | at most 300 | e- rms | 1135 | | | |
 | core_area (reported) | lvs | drawn core | | um2 | 9088 | | | |
 | ota_gain | ota | OTA schematic | at least 80 | dB | 88.8 | 88.7 | 86.3 | 80.9 |
 | ota_offset (systematic) | ota | OTA schematic | at most 2.4 | mV | 0.026 | 0.036 | 0.074 | 0.052 |
@@ -106,7 +106,7 @@ holds them.
 
 The noise spectrum at va (top) and its integral as charge on Cf (bottom) come from the noise
 bench at tt on the extracted core (`make noise-plot`). 86% of the noise power lies
-above the 9 MHz loop crossover (396 e- integrate to 10 MHz). Three attempts to lower it are
+above the 9 MHz loop crossover (421 e- integrate to 10 MHz). Three attempts to lower it are
 recorded in
 doc/failures/ota-noise.rst; none was kept, for the reasons given there.
 
@@ -176,7 +176,7 @@ at most three other runs on the machine at once.
 | loop | AC loop gain at the OTA output by Tian's double injection: Cp off S, Cp on S, reset switch closed | pm_deg, pm_reset_deg, loop_bw_mhz, reset_switch_ohm | 11 s |
 | wake | 3 us of power-down, then release | wake_us, bias_settle_us, va_settle_us, iref_settle_us | 32 s |
 | power | 10 us of power-down with the clock running, then 20 clocks at 60 nA | pd_ua, active_uw | 79 s |
-| noise | .noise at va with no packet events, 100 kHz to 1 GHz, times Cf | qn_e | 5 s |
+| noise | .noise at va with no packet events, 100 kHz to 1 GHz, times the feedback capacitance that an AC run of the same deck measures | cf_ff, qn_e | 5 s |
 | ota | OTA schematic alone with its loads | ota_gain_db, ota_offset_mv, loop and reset margins, ota_idd_ua | 6 s |
 | comparator | both comparators at 0.6 V and 1.2 V, offset search, then decisions at the found threshold plus and minus 1 mV | cmp_delay_ns, cmp_kick_mv, cmp_offset_mv, cmp_power_uw | 16 s |
 | phases | phases with estimated loads through up, down, both and reset cycles | t_no_ns, strobe_margin_ns, window_margin_ns, phases_overlap | 27 s |
