@@ -49,7 +49,7 @@ with up and dn both high nothing moves and nothing is counted.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 8355e15 with an empty
+Every figure below comes from one `.ci/run` on a clean clone of commit ee1a2d6 with an empty
 HOME, which ran `signoff run` on signoff/core.toml (SIGNOFF PASS) and signoff/mimtally.toml
 (SIGNOFF OPEN) over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
 125 C) and ff_hot (1.98 V, 125 C). The core is the extracted layout (capacitance only) in
@@ -96,7 +96,7 @@ LVS matched with 81 devices and 16 ports, the layout fault caught) and SIGNOFF O
 signoff/mimtally.toml: every row above is met except the noise stretch row, which gates
 nothing, the circuit fault is caught, and the rows of the model, the controller's bench and
 its flow are not built yet. They stand in [signoff/pending](signoff/pending) with every
-other open item. The whole `.ci/run` took 810 s of wall time on 8 cores.
+other open item. The whole `.ci/run` took 900 s of wall time on 8 cores.
 
 The shortest bench of every block also ran at seven crossings of the specification's ranges
 (`make crossings`, outside CI); all 105 row results there are met, and doc/crossings.rst
@@ -192,7 +192,7 @@ the transistor models (ngspice's rusage). The ramp took 229 s with KLU and 231 s
 without it: 100 clocks of one column. Neither bench was shortened, since the four reset
 clocks, the six clocks of the step and the hundred of the ramp are what their rows judge.
 The whole of `.ci/run` on a clean clone, with 25 mismatch samples of the step, ota and
-comparator benches at ss_cold and ss_hot, took 810 s of wall time on 8 cores, under its
+comparator benches at ss_cold and ss_hot, took 900 s of wall time on 8 cores, under its
 30 minutes.
 
 A sample instant is 5 ns before each falling edge of clk after ready, where λ pairs with the
