@@ -4,7 +4,7 @@ CONFIG := signoff/mimtally.toml
 BUILD := build
 VVP := $(BUILD)/rtl/controller.vvp $(BUILD)/rtl/controller_x2.vvp
 
-.PHONY: all rtl layout rtl-test pytest signoff test ramp noise-plot layout-plot crossings tables clean
+.PHONY: all rtl layout logic pytest signoff test ramp noise-plot layout-plot crossings tables clean
 
 all: rtl layout
 
@@ -25,13 +25,9 @@ $(BUILD)/rtl/controller_x2.vvp: rtl/controller.sv rtl/controller_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s controller_cosim -P controller_cosim.COLUMNS=2 rtl/controller.sv rtl/controller_cosim.sv
 
-$(BUILD)/rtl/controller_tb.vvp: rtl/controller.sv tests/rtl/controller_tb.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s controller_tb rtl/controller.sv tests/rtl/controller_tb.sv
-
-rtl-test: $(BUILD)/rtl/controller_tb.vvp
-	vvp -n $< | tee $(BUILD)/rtl/controller_tb.log
-	grep -q '^controller_tb: PASS$$' $(BUILD)/rtl/controller_tb.log
+# the controller's self-checking bench and reset test in icarus
+logic:
+	bash scripts/logic_bench.sh $(BUILD)/logic
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -45,7 +41,7 @@ signoff: rtl layout
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-test: rtl rtl-test pytest signoff
+test: rtl logic pytest signoff
 
 # whole-circuit ramp at typical on the extracted core, with its plot
 ramp: rtl layout

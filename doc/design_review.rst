@@ -26,9 +26,8 @@ Findings on the plan
      - serious
      - The count is 10-bit two's complement from -512 to +511, saturating at both ends with a
        sticky ovf.
-     - step bench, down instance (disc, disc_mismatch); the controller's short Icarus run
-       (``make rtl-test``) counts down from reset and saturates at both ends. The full logic
-       bench is stage 3.
+     - step bench, down instance (disc, disc_mismatch); the logic bench drives the controller
+       to both saturations and checks the count against its reference model (logic row).
    * - 2
      - The strobe on the edge that ends the dump lets 10 mV of comparator kickback reach S and
        stay on Cp: 0.8% of a packet a comparator.

@@ -1,0 +1,102 @@
+`timescale 1ns / 100ps
+
+module reset_test;
+
+    localparam realtime PERIOD = 500ns;
+    localparam realtime STEP = 5ns;
+
+    // every input driven from time zero, pd high
+    logic       clk = 1'b0;
+    logic       pd = 1'b1;
+    logic       up = 1'b0;
+    logic       dn = 1'b0;
+    logic       rst, dump_up, dump_dn, ready, ovf;
+    logic [9:0] count;
+
+    controller dut (.*);
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    logic [14:0] outputs;
+    logic [14:0] unknown_bits = '0;
+    int          instants = 0;
+    string       stage = "pd high";
+    bit          sampling = 1'b0;
+    int          power_up_unknown;
+    realtime     first_edge, ready_time, last_instant;
+
+    assign outputs = {ovf, count, ready, dump_dn, dump_up, rst};
+
+    function automatic string bit_name(input int index);
+        case (index)
+            0: return "rst";
+            1: return "dump_up";
+            2: return "dump_dn";
+            3: return "ready";
+            14: return "ovf";
+            default: return $sformatf("count[%0d]", index - 4);
+        endcase
+    endfunction
+
+    function automatic int ones(input logic [14:0] bits);
+        int total = 0;
+        for (int i = 0; i < 15; i++) total += (bits[i] === 1'b1);
+        return total;
+    endfunction
+
+    // sample between edges so that no instant races a register update
+    always begin
+        wait (sampling);
+        #(STEP / 2);
+        while (sampling) begin
+            instants++;
+            last_instant = $realtime;
+            for (int i = 0; i < 15; i++) begin
+                if ($isunknown(outputs[i]) && !unknown_bits[i]) begin
+                    unknown_bits[i] = 1'b1;
+                    $display("unknown %s at %t (%s)", bit_name(i), $realtime, stage);
+                end
+            end
+            #STEP;
+        end
+    end
+
+    always @(posedge ready) if (ready_time == 0) ready_time = $realtime;
+
+    initial begin
+        $timeformat(-9, 1, " ns", 0);
+
+        // power-up, where the outputs wait for the first falling edge
+        @(negedge clk);
+        power_up_unknown = 0;
+        for (int i = 0; i < 15; i++) power_up_unknown += $isunknown(outputs[i]);
+        first_edge = $realtime;
+        sampling = 1'b1;
+        repeat (2) @(negedge clk);
+
+        @(posedge clk);
+        #100ns pd = 1'b0;
+        stage = "reset clocks";
+        repeat (4) @(negedge clk);
+        stage = "after ready";
+
+        // comparators change after the strobe, following the rising edge
+        for (int clock = 0; clock < 8; clock++) begin
+            @(posedge clk);
+            #30ns {up, dn} = 2'(clock % 4);
+        end
+        @(negedge clk);
+        #(PERIOD / 4);
+        sampling = 1'b0;
+
+        $display("checked 15 output bits at %0d instants, every %t from %t to %t: pd high for 3 falling edges, then the 4 reset edges and 8 clocks with up and dn driven",
+                 instants, STEP, first_edge + STEP / 2, last_instant);
+        if (ready_time > 0) $display("ready rose at %t", ready_time);
+        else $display("ready never rose");
+        $display("%0d output bits were unknown before the first falling edge, which is not checked",
+                 power_up_unknown);
+        $display("unknown = %0d", ones(unknown_bits));
+        $finish;
+    end
+
+endmodule
