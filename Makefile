@@ -4,7 +4,7 @@ CONFIG := signoff/mimtally.toml
 BUILD := build
 VVP := $(BUILD)/rtl/controller.vvp $(BUILD)/rtl/controller_x2.vvp
 
-.PHONY: all rtl layout logic pytest signoff test ramp noise-plot layout-plot crossings tables clean
+.PHONY: all rtl layout logic flow pytest signoff test ramp noise-plot layout-plot crossings tables clean
 
 all: rtl layout
 
@@ -28,6 +28,10 @@ $(BUILD)/rtl/controller_x2.vvp: rtl/controller.sv rtl/controller_cosim.sv
 # the controller's self-checking bench and reset test in icarus
 logic:
 	bash scripts/logic_bench.sh $(BUILD)/logic
+
+# the controller through the kit's stock openroad flow, timed at its slow and fast corners
+flow:
+	bash scripts/flow_bench.sh $(BUILD)/flow
 
 pytest:
 	$(PYTHON) -m pytest -q tests
