@@ -4,7 +4,7 @@ CONFIG := signoff/mimtally.toml
 BUILD := build
 VVP := $(BUILD)/rtl/controller.vvp $(BUILD)/rtl/controller_x2.vvp
 
-.PHONY: all rtl layout logic flow pytest signoff test ramp noise-plot layout-plot crossings tables clean
+.PHONY: all rtl layout logic flow model-params model-records pytest signoff test ramp noise-plot layout-plot timing-plot crossings tables clean
 
 all: rtl layout
 
@@ -57,8 +57,32 @@ noise-plot: rtl layout
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt --out $(BUILD)/noise
 	cd scripts && $(PYTHON) plot_noise.py ../$(BUILD)/noise/spec/noise/tt ../doc/noise_tt.png "extracted core"
 
+# the phases at typical, rerun for three clocks on a coarser grid, as the datasheet's timing plot
+timing-plot: rtl layout
+	$(SIGNOFF) sim $(CONFIG) phases --corner tt --out $(BUILD)/phases
+	cd scripts && $(PYTHON) plot_timing.py ../$(BUILD)/phases/spec/phases/tt ../doc/timing_tt.png "schematic"
+
 layout-plot: layout
 	$(PYTHON) scripts/plot_layout.py $(BUILD)/gds/core.gds doc/core_layout.png
+
+# the model bench at every corner on the extracted core: its parameter files, kept for the
+# full records, and the plot of the model against the transistors at tt
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+model-params: rtl layout
+	mkdir -p $(BUILD)/model model/params
+	for corner in $(MODEL_CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 -j 1 --out $(BUILD)/model/$$corner \
+	        > $(BUILD)/model/$$corner.log 2>&1 & \
+	done; wait
+	for corner in $(MODEL_CORNERS); do \
+	    cp $(BUILD)/model/$$corner/spec/model/$$corner/parameters.toml model/params/$$corner.toml || exit 1; \
+	done
+	$(PYTHON) scripts/plot_model.py $(BUILD)/model/tt/spec/model/tt/comparison.csv doc/model_residue_tt.png \
+	    "model against the transistors, 0 to 60 nA ramp, tt, extracted core"
+
+# linearity to +511 and dynamic range on the model alone, from the committed parameter files
+model-records:
+	$(PYTHON) scripts/model_records.py model/params doc
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_low_rc ss_hot_low_rc ff_hot_low_vdd ff_cold ff_hot_high_rc tt_high_rc tt_low_rc

@@ -54,8 +54,9 @@ Findings on the plan
      - serious
      - The model takes the dark current and the first residue from the transistors; wake
        judges va while rst is still high.
-     - wake bench, every corner (va is judged up to 5 ns before rst falls). The model rows are
-       stage 3.
+     - wake bench, every corner (va is judged up to 5 ns before rst falls); model bench,
+       model_count and model_residue at every corner (the dark current at 0.9 V and the core's
+       own leakage into S measured at the corner, the first residue and count from the ramp).
    * - 6
      - In power-down nbias is pulled to vss while iref still flows, and a vdda-only figure
        does not see it.
@@ -171,20 +172,33 @@ Findings on stage 1 and on the plan for stages 2 and 3
      - The model has no charge gain, and Cf nominal differs from the circuit's by up to 1.4
        packets over the ramp.
      - serious
-     - g measured on the extracted core with a known charge (stage 3). The ramp's count
-       check already takes Cf as the replica's MIM units plus the wiring that the
-       extraction puts between pdin and va.
-     - ramp bench (cf_wiring_ff printed); the model bench in stage 3.
+     - g is measured on the extracted core with a known charge (the model bench's charge
+       deck: +100 nA and -100 nA for a clock each, g the mean of both, which agree within
+       0.01 %). The ramp's count check takes Cf as the replica's MIM units plus the wiring
+       that the extraction puts between pdin and va.
+     - model bench, model_residue at every corner (g_v_per_pc printed); ramp bench
+       (cf_wiring_ff printed).
    * - 17
      - The model's planned accuracies overspend model_residue at ff_hot.
      - serious
-     - The model is driven by the transistor ramp's measured charge and runs noiseless.
-     - stage 3, model bench.
+     - The model runs noiseless for the comparison, with g, r_up and r_dn from a one-column
+       deck at reltol 1e-5. It is driven by the photocurrent that the ramp deck programs plus
+       the dark current measured at the corner (the junction at 0.9 V and the core's own
+       leakage), not by the sense source's record, which the ramp's reltol of 1e-3 leaves
+       noisy by a few tenths of a femtocoulomb a clock (3.99 % at tt when it drove the model,
+       doc/failures/model-sense-record.rst). Two terms that the plan did not have were found
+       on the way: the charge that a packet carries off with S's tracking error while a
+       current flows (carry_s, doc/failures/model-packet-carry.rst) and the comparators'
+       decision instant, which the preamplifier's lag puts about 13 to 19 ns before the
+       strobe's edge (found from thresholds at two slopes of va).
+     - model bench, model_residue at every corner (record_residue_err_pct printed beside it).
    * - 18
      - model_count as a clock-by-clock figure is near chance.
      - serious
-     - residue_err_pct on x = m + lambda and count_diff at the end of the ramp.
-     - stage 3, model bench.
+     - residue_err_pct on x = m + lambda, count_diff at the end of the ramp, and
+       count_clocks_differ printed beside them. Thresholds come from a bisection to 0.1 mV
+       of va at the strobe instant, with va still and with va rising at the ramp's end slope.
+     - model bench, model_count at every corner (count_clocks_differ printed).
    * - 19
      - The loop bench instantiated the OTA and the network apart, so pm and pm_reset never
        saw the extracted core.
@@ -202,8 +216,10 @@ Findings on stage 1 and on the plan for stages 2 and 3
    * - 21
      - DR at 125 C is overstated without the dark current's shot noise.
      - minor
-     - q_floor holds the shot noise over the record.
-     - stage 3, dr_db.
+     - q_floor holds the .noise estimate, the noise from 1 kHz (about one over the record)
+       to the .noise band less the junction's shot noise there, and the dark current's
+       shot noise over the record.
+     - model bench, dr_db at every corner (dynamic_range stretch row); doc/model_records.rst.
    * - 22
      - Signoff cannot see the common centroid.
      - minor
@@ -220,9 +236,34 @@ Findings on stage 1 and on the plan for stages 2 and 3
      - CI time could reach 20 to 32 minutes.
      - minor
      - The circuit fault is aimed at loop_bw (the loop bench, 5 s a corner), the layout fault
-       at lvs. Every bench's CPU time is measured.
+       at lvs, the model's circuit fault at disc (the step bench). The packet-ratio run
+       has one column and fourteen clocks. Every bench's CPU time is measured.
      - the README's table of bench times. The step bench on the extracted core takes about
        110 s of CPU and the ramp about 230 s, both over their budgets.
+
+Changes found in stage 3
+------------------------
+
+Model drive
+  The model is driven by the ramp deck's programmed photocurrent and the dark current
+  measured at the corner, not by the sense source's record (finding 17).
+
+Packet carry
+  A packet moved while a current flows takes the charge i·carry_s with it, 3.7 to 5.4 ns of
+  the current over the corners, about 0.19 % of a packet at 60 nA. The model has the term
+  and the charge deck measures it (doc/failures/model-packet-carry.rst).
+
+Decision instant
+  The comparators' preamplifier lags va by 13 to 19 ns, so the decision is taken on va
+  before the strobe's edge. The threshold deck finds the threshold with va still and with va
+  rising at the ramp's end slope, and the model decides at the strobe's edge plus the delay
+  that the two give (negative).
+
+Feedback factor
+  The model's static loop error 1/(1 + a·beta) takes a from the ota bench and beta as the
+  plan's 0.26. The charge deck's ratios already hold the error and the bench divides it out
+  before the model puts it back, so beta moves r_up and r_dn by about 1e-4 and the model's
+  figures not at all.
 
 Changes found in stage 2
 ------------------------
