@@ -25,4 +25,4 @@ the model takes the mean of the two. A first version took the current at the win
 from the sense source's record, where the plate's disconnection puts a spike, and read
 -18 ns for the up packet at ff_hot; the bench now takes the programmed current there. In
 the model bench runs the two directions then agree within 0.2 ns at every corner (3.7 to
-5.4 ns), and the residue error is 0.09 to 0.47 %.
+5.4 ns), and the residue error is 0.09 to 0.46 %.

@@ -23,7 +23,7 @@ Fix
 The model is driven by the photocurrent that the ramp deck programs into iphoto (read from the
 deck that was simulated, exact on its PWL) plus the dark current measured at the same corner:
 the junction's leakage at 0.9 V from an operating point in the charge deck, and the core's own
-leakage into S from the drift of va in two quiet clocks. The residue error is then 0.40 to
-0.47 % at tt. The record-driven figure is still printed as record_residue_err_pct beside the
+leakage into S from the drift of va in two quiet clocks. The residue error is then 0.46 %
+at tt and 0.09 to 0.20 % at the other corners. The record-driven figure is still printed as record_residue_err_pct beside the
 judged figures (3.99 % at tt, 3.18 % at ss_cold, 2.35 % at ss_hot, 0.86 % at ff_hot in the
 model bench runs of the fixed script).
