@@ -189,7 +189,7 @@ Findings on stage 1 and on the plan for stages 2 and 3
        doc/failures/model-sense-record.rst). Two terms that the plan did not have were found
        on the way: the charge that a packet carries off with S's tracking error while a
        current flows (carry_s, doc/failures/model-packet-carry.rst) and the comparators'
-       decision instant, which the preamplifier's lag puts about 13 to 19 ns before the
+       decision instant, which the preamplifier's lag puts 11 to 19 ns before the
        strobe's edge (found from thresholds at two slopes of va).
      - model bench, model_residue at every corner (record_residue_err_pct printed beside it).
    * - 18
@@ -254,7 +254,7 @@ Packet carry
   and the charge deck measures it (doc/failures/model-packet-carry.rst).
 
 Decision instant
-  The comparators' preamplifier lags va by 13 to 19 ns, so the decision is taken on va
+  The comparators' preamplifier lags va by 11 to 19 ns, so the decision is taken on va
   before the strobe's edge. The threshold deck finds the threshold with va still and with va
   rising at the ramp's end slope, and the model decides at the strobe's edge plus the delay
   that the two give (negative).

@@ -49,16 +49,17 @@ with up and dn both high nothing moves and nothing is counted.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit ee1a2d6 with an empty
-HOME, which ran `signoff run` on signoff/core.toml (SIGNOFF PASS) and signoff/mimtally.toml
-(SIGNOFF OPEN) over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
-125 C) and ff_hot (1.98 V, 125 C). The core is the extracted layout (capacitance only) in
-every bench that holds it. The comparators, bias and phases are schematics with junction
-areas and estimated wire loads, and the ota bench runs the OTA's schematic alone. signoff's
-table for signoff/mimtally.toml marks these rows "met on the schematic"; their decks hold
-schematic cells beside the core, and each run folder's cells.spice opens the core with
-"core, extracted by Magic". Rows of the
-specification come first, then the project's own rows.
+Every figure below comes from one `.ci/run` on a clean clone of commit 760f4fe with an empty
+HOME, which ran `make test` (the controller's logic bench, 103 pytest tests and `signoff run`
+on signoff/core.toml and signoff/mimtally.toml) over the corners tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). The core is the extracted
+layout (capacitance only) in every bench that holds it. The comparators, bias and phases are
+schematics with junction areas and estimated wire loads, and the ota bench runs the OTA's
+schematic alone. signoff's table for signoff/mimtally.toml marks these rows "met on the
+schematic"; their decks hold schematic cells beside the core, and each run folder's
+cells.spice opens the core with "core, extracted by Magic". The model rows compare
+model/mimtally.py with the transistor ramp on the extracted core. Rows of the specification
+come first, then the project's own rows.
 
 | Row | Bench | Netlist | Limit | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -67,14 +68,21 @@ specification come first, then the project's own rows.
 | headroom | ramp | extracted core | at least 0.2 | V | 0.498 | 0.349 | 0.326 | 0.637 |
 | disc | step | extracted core | at most 2 | % | 0.076 | 0.354 | 0.461 | 0.668 |
 | disc_core (signoff/core.toml) | step | extracted core | at most 2 | % | 0.080 | 0.355 | 0.461 | 0.671 |
-| disc_up_pct, disc_dn_pct (core.toml run) | step | extracted core | | % | 0.080, 0.057 | 0.140, 0.355 | 0.103, 0.461 | 0.038, 0.671 |
 | disc_mismatch, worst of 25 samples | step | extracted core | at most 2 | % | | 1.10 | 1.20 | |
 | pm | loop | extracted core | at least 55 | deg | 80.6 | 93.6 | 82.9 | 69.8 |
 | pm_reset | loop | extracted core | at least 45 | deg | 58.9 | 51.7 | 61.0 | 50.7 |
 | wake | wake | extracted core | at most 5 | us | 1.65 | 1.65 | 1.65 | 1.65 |
-| power | power | extracted core | at most 220 | uW | 153 | | | |
+| power | power | extracted core | at most 220 | uW | 153.5 | | | |
 | pd_current | power | extracted core | at most 2 | uA | | | | 0.233 |
+| model_residue | model | model and extracted core | at most 1 | % | 0.465 | 0.115 | 0.196 | 0.088 |
+| model_count | model | model and extracted core | at most 0 | counts | 0 | 0 | 0 | 0 |
+| logic | logic | RTL, Icarus | at most 0 | checks | 0 | | | |
+| logic_reset | logic | RTL, Icarus | at most 0 | outputs | 0 | | | |
+| flow_violations | flow | routed controller | at most 0 | violations | 0 | | | |
+| flow_slack_slow | flow | routed controller | at least 0 | ns | 0.749 | | | |
+| flow_slack_fast | flow | routed controller | at least 0 | ns | 0.235 | | | |
 | noise (stretch) | noise | extracted core | at most 300 | e- rms | 1135 | | | |
+| dynamic_range (stretch) | model | model | at least 110 | dB | 110.91 | 111.38 | 96.98 | 95.82 |
 | core_area (reported) | lvs | drawn core | | um2 | 9088 | | | |
 | ota_gain | ota | OTA schematic | at least 80 | dB | 88.8 | 88.7 | 86.3 | 80.9 |
 | ota_offset (systematic) | ota | OTA schematic | at most 2.4 | mV | 0.026 | 0.036 | 0.074 | 0.052 |
@@ -92,15 +100,18 @@ specification come first, then the project's own rows.
 | bias_settle | bias | schematic | at most 1 | us | 0.50 | 0.49 | 0.56 | 0.54 |
 
 The verdict of that run is SIGNOFF PASS for signoff/core.toml (DRC clean in KLayout and Magic,
-LVS matched with 81 devices and 16 ports, the layout fault caught) and SIGNOFF OPEN for
-signoff/mimtally.toml: every row above is met except the noise stretch row, which gates
-nothing, the circuit fault is caught, and the rows of the model, the controller's bench and
-its flow are not built yet. They stand in [signoff/pending](signoff/pending) with every
-other open item. The whole `.ci/run` took 900 s of wall time on 8 cores.
+LVS matched with 81 devices and 16 ports, the layout fault caught) and SIGNOFF PASS for
+signoff/mimtally.toml: all 31 binding rows are met at their corners and the three planted
+faults are caught (the bias fault by loop_bw, 3.41 MHz at ss_hot; the count-wrap fault by
+logic, 13516 failed checks; the missing Cp unit by disc, 12.3 to 12.9 % at every corner).
+Two stretch rows, which gate nothing, are not met: noise at tt, and dynamic_range at ss_hot
+and ff_hot, where the photodiode's own dark current bounds it near 97 dB. They stand in
+[signoff/pending](signoff/pending) with their figures. The whole `.ci/run` took 712 s of wall
+time on 8 cores.
 
 The shortest bench of every block also ran at seven crossings of the specification's ranges
 (`make crossings`, outside CI); all 105 row results there are met, and doc/crossings.rst
-holds them.
+holds them. doc/datasheet.md is the macro's datasheet.
 
 ![noise at tt](doc/noise_tt.png)
 
@@ -109,6 +120,55 @@ bench at tt on the extracted core (`make noise-plot`). 86% of the noise power li
 above the 9 MHz loop crossover (421 e- integrate to 10 MHz). Three attempts to lower it are
 recorded in
 doc/failures/ota-noise.rst; none was kept, for the reasons given there.
+
+## Model
+
+model/mimtally.py steps the column one clock at a time. The charge drawn from S moves va by
+g·ΔQ, lagging a flowing current by the loop's delay; the comparators decide on va at the strobe
+instant, which their preamplifier puts 11 to 19 ns before the strobe's edge; the count
+saturates at -512 and +511 with a sticky ovf; a packet moves va by r_up·Vs or r_dn·Vs and
+carries off the current that flows when its window closes times carry_s (doc/failures/
+model-packet-carry.rst). The model bench (scripts/model_bench.py) composes its decks from the
+corner's header and the cells that signoff netlists, the extracted core among them. Its charge
+deck runs one column for fourteen clocks with the dump requests from sources at reltol 1e-5
+and gives g, the lag, the core's own leakage into S, r_up, r_dn and carry_s; its threshold deck
+finds each comparator's threshold to 0.1 mV with va still and rising; the ota and noise decks
+give A and the noise terms. The transistor ramp runs beside them, and the model, driven by the
+ramp deck's programmed photocurrent with the dark current measured at the corner and its noise
+off, is compared with it clock by clock.
+
+| Figure at the corner | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| g (V/pC) | 2.3548 | 2.0602 | 2.0601 | 2.7062 |
+| r_up, r_dn | 0.99902, 0.99771 | 1.00008, 1.00232 | 0.99934, 1.00262 | 0.99734, 0.99120 |
+| lag (ns) | 7.20 | 6.57 | 9.10 | 8.62 |
+| carry, up and down (ns) | 4.07, 3.88 | 3.83, 3.74 | 5.37, 5.34 | 4.45, 4.48 |
+| decision from the clock's rising edge (ns) | -1.85 | 1.42 | -2.02 | -2.20 |
+| dark current into S (pA) | 6.1 | 0.9 | 5329 | 5329 |
+| residue_err_pct with the sense source's record instead | 3.99 | 3.18 | 2.35 | 0.86 |
+| count_clocks_differ | 0 | 0 | 0 | 0 |
+
+`make model-params` runs the model bench at the four corners and copies each parameter file to
+model/params (generated, committed); `make model-records` runs the full records on the model
+alone from them: linearity over a ramp to +511 and the dynamic range
+(doc/model_records.rst, doc/model_linearity.png, doc/model_dr.png).
+
+![model against the transistors at tt](doc/model_residue_tt.png)
+
+## Controller
+
+rtl/controller.sv is checked by tests/rtl/controller_bench.sv, a self-checking bench around
+its own reference model: 7035 clocks of fixed-seed random up and dn with directed runs to both
+saturations, pd in the middle of a count and in reset, both comparators high, 168894 checks
+(failures = 0). tests/rtl/reset_test.sv checks the 15 output bits every 5 ns from the first
+falling edge while pd is high through eight clocks after ready (unknown = 0); with pd high at
+time zero Icarus leaves the outputs unknown until that first edge, which the test does not
+count. Both run in scripts/logic_bench.sh (`make logic`). scripts/flow_bench.sh (`make flow`)
+runs the kit's stock OpenROAD flow on it for sky130hd (flow/config.mk, flow/controller.sdc):
+180 cells on a 47.6 um square die, routed with no DRC or antenna violation, and timed one
+corner at a time in OpenSTA on the final result with a 5% derate, with setup and hold slack
+of 2.192 and 0.749 ns at the slow corner and 4.051 and 0.235 ns at the fast one. The flow's
+`make lvs` is not used.
 
 ## Layout of the core
 
@@ -136,20 +196,25 @@ lengths of plate A's wire and the dummy's.
 ## Use
 
 ```
-make all          # the controller for d_cosim and the core's layout, build/gds/core.gds
-make test         # what CI runs: build, the controller's Icarus test, pytest, signoff run
-make ramp         # whole-circuit ramp at tt on the extracted core; writes doc/ramp_tt.png
-make noise-plot   # noise bench at tt on the extracted core; writes doc/noise_tt.png
-make layout-plot  # doc/core_layout.png from build/gds/core.gds
-make crossings    # each block's shortest bench at seven crossings; writes doc/crossings.rst
+make all           # the controller for d_cosim and the core's layout, build/gds/core.gds
+make test          # what CI runs: build, the logic bench, pytest, signoff run on every configuration
+make ramp          # whole-circuit ramp at tt on the extracted core; writes doc/ramp_tt.png
+make noise-plot    # noise bench at tt on the extracted core; writes doc/noise_tt.png
+make timing-plot   # phases at tt on the schematic, three clocks; writes doc/timing_tt.png
+make layout-plot   # doc/core_layout.png from build/gds/core.gds
+make model-params  # model bench at the four corners; writes model/params and doc/model_residue_tt.png
+make model-records # linearity and dynamic range on the model alone; writes doc/model_records.rst
+make logic         # the controller's bench and reset test in Icarus
+make flow          # the controller through the stock OpenROAD flow for sky130hd
+make crossings     # each block's shortest bench at seven crossings; writes doc/crossings.rst
 ```
 
 The project needs `signoff`, its sign-off command (`signoff help`), on the PATH, with
-ngspice 45, Icarus Verilog 13, KLayout, Magic and the sky130A kit under PDK_ROOT. The last
-line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that all that failed is listed in signoff/pending, which `make test` prints at the end.
-`.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib, gdstk) and runs
-`make test`.
+ngspice 45, Icarus Verilog 13, KLayout, Magic, OpenROAD with Yosys, OpenROAD-flow-scripts
+under FLOW_HOME (default /opt/orfs/flow) and the sky130A kit under PDK_ROOT. The last line of a
+`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
+that failed is listed in signoff/pending, which `make test` prints at the end. `.ci/run`
+installs the Python packages (numpy, scipy, pytest, matplotlib, gdstk) and runs `make test`.
 
 ![ramp at tt](doc/ramp_tt.png)
 
@@ -166,21 +231,26 @@ through kit buffers, the photodiode as an ideal current beside a kit n+/p-well d
 with its outputs through kit buffers. Every bench that holds the core simulates its
 extracted netlist. Measurement scripts under scripts/ are tested by pytest under
 tests/python. CPU time is the user time of one `signoff sim CONFIG BENCH --corner tt`
-run, one ngspice thread, on this tree (the decks of the commit that the Results name), with
-at most three other runs on the machine at once.
+run, one ngspice thread, measured on the decks of commit ee1a2d6 (unchanged since) with at most
+three other runs on the machine at once, and for the model, logic and flow benches taken from
+the CI run that the Results name. The last column is the wall time of each bench at tt in that
+CI run, from its run folder's files, with the whole of CI on the machine.
 
-| Bench | What it runs | Figures | CPU at tt |
-|---|---|---|---|
-| ramp | the whole circuit, 0 to 60 nA over 100 clocks after ready | miscount, miscount_step, headroom_v | 229 s |
-| step | two columns with 60 nA out of and into S, six clocks after ready | disc_pct (worse of disc_up_pct and disc_dn_pct), strobe_margin_ns, window_margin_ns | 84 s |
-| loop | AC loop gain at the OTA output by Tian's double injection: Cp off S, Cp on S, reset switch closed | pm_deg, pm_reset_deg, loop_bw_mhz, reset_switch_ohm | 11 s |
-| wake | 3 us of power-down, then release | wake_us, bias_settle_us, va_settle_us, iref_settle_us | 32 s |
-| power | 10 us of power-down with the clock running, then 20 clocks at 60 nA | pd_ua, active_uw | 79 s |
-| noise | .noise at va with no packet events, 100 kHz to 1 GHz, times the feedback capacitance that an AC run of the same deck measures | cf_ff, qn_e | 5 s |
-| ota | OTA schematic alone with its loads | ota_gain_db, ota_offset_mv, loop and reset margins, ota_idd_ua | 6 s |
-| comparator | both comparators at 0.6 V and 1.2 V, offset search, then decisions at the found threshold plus and minus 1 mV | cmp_delay_ns, cmp_kick_mv, cmp_offset_mv, cmp_power_uw | 16 s |
-| phases | phases with estimated loads through up, down, both and reset cycles | t_no_ns, strobe_margin_ns, window_margin_ns, phases_overlap | 27 s |
-| bias | bias with the OTA's sinks as load | nbias_v, bias_settle_us, bias_pd_na | 2 s |
+| Bench | What it runs | Figures | CPU at tt | Wall at tt in CI |
+|---|---|---|---|---|
+| ramp | the whole circuit, 0 to 60 nA over 100 clocks after ready | miscount, miscount_step, headroom_v | 229 s | 147 s |
+| step | two columns with 60 nA out of and into S, six clocks after ready | disc_pct (worse of disc_up_pct and disc_dn_pct), strobe_margin_ns, window_margin_ns | 84 s | 44 s |
+| loop | AC loop gain at the OTA output by Tian's double injection: Cp off S, Cp on S, reset switch closed | pm_deg, pm_reset_deg, loop_bw_mhz, reset_switch_ohm | 11 s | 6 s |
+| wake | 3 us of power-down, then release | wake_us, bias_settle_us, va_settle_us, iref_settle_us | 32 s | 17 s |
+| power | 10 us of power-down with the clock running, then 20 clocks at 60 nA | pd_ua, active_uw | 79 s | 62 s |
+| noise | .noise at va with no packet events, 100 kHz to 1 GHz, times the feedback capacitance that an AC run of the same deck measures | cf_ff, qn_e | 5 s | 3 s |
+| ota | OTA schematic alone with its loads | ota_gain_db, ota_offset_mv, loop and reset margins, ota_idd_ua | 6 s | 5 s |
+| comparator | both comparators at 0.6 V and 1.2 V, offset search, then decisions at the found threshold plus and minus 1 mV | cmp_delay_ns, cmp_kick_mv, cmp_offset_mv, cmp_power_uw | 16 s | 9 s |
+| phases | phases with estimated loads through up, down, both and reset cycles | t_no_ns, strobe_margin_ns, window_margin_ns, phases_overlap | 27 s | 18 s |
+| bias | bias with the OTA's sinks as load | nbias_v, bias_settle_us, bias_pd_na | 2 s | 1 s |
+| model | the charge, threshold, ota and noise decks one after another beside the ramp, then the model (command bench, every corner) | residue_err_pct, count_diff, count_clocks_differ, dr_db and the model's parameters | 210 s | 168 s |
+| logic | the controller's bench and reset test in Icarus (command bench, no corners) | failures, unknown | under 1 s | under 1 s |
+| flow | the stock OpenROAD flow and two OpenSTA sessions (command bench, no corners, two threads) | violations, slack_slow_ns, slack_fast_ns | 93 s | 127 s |
 
 Two benches are over their budgets (at most 45 s a run for the step bench on the extracted
 core, at most 3 minutes for the ramp). The step bench took 84 s in the run of the table, and
@@ -191,9 +261,10 @@ and three quarters of its transient time goes into loading the matrix, that is e
 the transistor models (ngspice's rusage). The ramp took 229 s with KLU and 231 s in a run
 without it: 100 clocks of one column. Neither bench was shortened, since the four reset
 clocks, the six clocks of the step and the hundred of the ramp are what their rows judge.
-The whole of `.ci/run` on a clean clone, with 25 mismatch samples of the step, ota and
-comparator benches at ss_cold and ss_hot, took 900 s of wall time on 8 cores, under its
-30 minutes.
+The model bench at the other corners took 214, 195 and 210 s of CPU (ss_cold, ss_hot,
+ff_hot) and 158 to 176 s of wall time, under its 5 minutes a corner. The whole of `.ci/run`
+on a clean clone, with 25 mismatch samples of the step, ota and comparator benches at ss_cold
+and ss_hot, took 712 s of wall time on 8 cores, under its 30 minutes.
 
 A sample instant is 5 ns before each falling edge of clk after ready, where λ pairs with the
 count before that edge. The ramp's miscount compares the total count since ready with
@@ -211,10 +282,12 @@ it and compares the increment of x across it with the mean of its two neighbours
 | cells/ | one SPICE subcircuit a block |
 | layout/ | the core's gdstk script (core.py), the OTA's (ota.py) and the two device functions (devices.py) |
 | rtl/ | controller and its d_cosim wrapper |
-| benches/ | ngspice decks, and the column fixture that they share |
-| scripts/ | measurement scripts run after a deck, the plots and the crossings table |
+| benches/ | ngspice decks, and the column fixture that they share; benches/model/ holds the model bench's charge and threshold decks |
+| model/ | the column model (mimtally.py) and its parameter files at the four corners (params/, generated by the model bench) |
+| flow/ | the controller's configuration and constraints for the stock OpenROAD flow |
+| scripts/ | measurement scripts run after a deck, the model, logic and flow benches, the plots, the model's full records and the crossings table |
 | sizing/ | gm/ID sweep script and the tables it generated |
 | signoff/ | sign-off configurations (mimtally.toml, core.toml), the locked limits, the pending list |
 | crossings/ | the configuration of the seven crossings, run by `make crossings` outside CI |
-| tests/ | pytest tests of the scripts and the layout's placement, the controller's Icarus bench, the planted faults (tests/faults/) |
-| doc/ | design review, crossings table, failure notes, plots |
+| tests/ | pytest tests of the scripts, the model and the layout's placement, the controller's bench and reset test, the planted faults (tests/faults/) |
+| doc/ | datasheet, design review, crossings table, model records, failure notes, plots |

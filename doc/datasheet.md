@@ -1,0 +1,344 @@
+# Mimtally datasheet
+
+Mimtally is a column readout macro for an automotive HDR image sensor in SKY130. An OTA
+integrates the photodiode current on a feedback capacitor Cf. Two clocked comparators watch the
+integrator output va, and each time va leaves the band between vrefn and vrefp a charge packet
+of Cp·Vs is moved back into the summing node S and a 10-bit counter steps up or down. The
+reading is x = m + λ, the count m plus the residue λ = (va - vmid)/Vs, in packets. The
+integrator therefore never saturates, and the residue carries the fraction of a packet that a
+column ADC resolves. Cp and Cf are eight kit MIM units each in one common-centroid array, so one
+packet moves va by one residue span. The technique follows M. D. Bryant et al., "A Mixed Signal
+(Analog-Digital) Integrator Design", IEEE Transactions on Circuits and Systems I, 59(7), 2012.
+
+| Figure | Value |
+|---|---|
+| Process | SKY130 (sky130A), 1.8 V devices |
+| Supply, vdda and vddd | 1.62 to 1.98 V, 1.8 V typical |
+| Temperature | -40 to 125 C |
+| Clock | 2 MHz, 50% duty |
+| Residue span Vs | 0.3 V (vrefp 1.2 V, vmid 0.9 V, vrefn 0.6 V) |
+| Packet Cp·Vs | 120 fC (eight 50 fF MIM units at 0.3 V) |
+| Count | 10-bit two's complement, -512 to +511, saturating, sticky overflow flag |
+| Full scale | 511 packets (61 pC), about 1 ms of 60 nA |
+| Photocurrent | 0 to 60 nA, simulated |
+| Core, drawn | 157.8 x 57.6 um (9088 um2) |
+
+The analog front end (afe, cells/afe.spice) holds the core, two comparators, the bias and the
+phase generator. The core (cells/core.spice, drawn by layout/core.py) holds the OTA, the packet
+network with its dummy, Cf, the reset switch and the park switch. The controller
+(rtl/controller.sv) is synthesisable SystemVerilog and runs from vddd.
+
+## Block diagram
+
+```
+       vmid vrefp vrefn             clk    pd                 iref
+        |    |     |                 |      |                   |
+ +------|----|-----|-----------------|------|-------------------|-------------+
+ | afe  |    |     |                 v      v                   v             |
+ |      |    |     |            +----------------+         +---------+        |
+ |      |    |     |            |     phases     |         |  bias   |--nbias |
+ |      |    v     v            +----------------+         +---------+        |
+ |      |  +--------------+       |            | strobe                       |
+ |      |  | packet: Cp,  |<------+ p_pre p_as |                              |
+ |      |  | dummy, five  |   p_am p_bm p_bs   v                              |
+ |      |  | switches     |         +----------------------+                  |
+ |      |  +------+-------+         | comparator up        |--- up ------+    |
+ |      |         | S               |   va > vrefp         |             |    |
+pdin -------------+---[ Cf ]---+    | comparator dn        |--- dn ---+  |    |
+ |      |         |            |    |   va < vrefn         |          |  |    |
+ |      |         +--(-)       |    +-----------+----------+          |  |    |
+ |      |           [ OTA ]----+----------------+                     |  |    |
+ |      +------------(+)       |                                      |  |    |
+ |              reset switch,  |                                      |  |    |
+ |              va to S (rst)  |                                      |  |    |
+ +-----------------------------|--------------------------------------|--|----+
+                               v                                      v  v
+                         va to the column ADC                   +--------------+
+                                                                |  controller  |
+          rst, dump_up, dump_dn to phases and core  <-----------|  (vddd)      |
+                                                                +--------------+
+                                                                count[9:0] ovf ready
+```
+
+## Pins
+
+The levels and loads are those that the testbenches apply (benches/column.spice). The benches
+hold vddd equal to vdda at every corner, and other combinations are not simulated.
+
+| Pin | Direction | Supply | Function | Level or load in the benches |
+|---|---|---|---|---|
+| vdda | supply | | analog supply | 1.62, 1.8 or 1.98 V by corner |
+| vddd | supply | | controller and interface buffers | equal to vdda |
+| vss | ground | | analog and digital ground | 0 V |
+| clk | input | vddd | clock, phases and controller | 2 MHz square wave through sky130_fd_sc_hd__buf_2, 1 ns source edges |
+| pd | input | vddd | power-down, active high | through sky130_fd_sc_hd__buf_2 |
+| iref | input | vdda | bias reference current, sunk by the macro | 2 uA from a kit pfet_01v8 mirror (W 4 um, L 2 um) on its own 1.8 V supply |
+| vmid | input | vdda | integrator reference and residue zero | 0.9 V source through 1 kohm, 10 pF to vss |
+| vrefp | input | vdda | upper threshold and packet precharge level | 1.2 V through 1 kohm, 10 pF to vss |
+| vrefn | input | vdda | lower threshold and dummy precharge level | 0.6 V through 1 kohm, 10 pF to vss |
+| pdin | input | vdda | summing node S, held at vmid by the loop | photocurrent from pdin to vss beside a kit n+/p-well diode of 527 um2 (about 0.5 pF at 0.9 V) |
+| va | output | vdda | residue voltage for the column ADC | 200 fF of kit MIM (9.85 x 9.85 um) |
+| count[9:0] | output | vddd | count m, two's complement | controller output |
+| ovf | output | vddd | overflow, sticky | controller output |
+| ready | output | vddd | reset done, readings valid | controller output |
+
+The analog front end and the controller are joined by five nets. Each must pass through a kit
+buffer as in benches/column.spice, since the benches judge the timing with those loads.
+
+| Net | From | To | Function | Interface in the benches |
+|---|---|---|---|---|
+| up | comparator up | controller | va was above vrefp at the strobe | sky130_fd_sc_hd__buf_2 on vddd |
+| dn | comparator dn | controller | va was below vrefn at the strobe | sky130_fd_sc_hd__buf_2 on vddd |
+| rst | controller | phases, core | closes the reset switch, blocks dumps | sky130_fd_sc_hd__buf_2 on vddd |
+| dump_up | controller | phases | up packet in the next low half clock | sky130_fd_sc_hd__buf_2 on vddd |
+| dump_dn | controller | phases | down packet in the next low half clock | sky130_fd_sc_hd__buf_2 on vddd |
+
+## Operation and timing
+
+### Clock and phases
+
+Every register of the controller is clocked on the falling edge of clk. The phase generator splits
+each period into a high half, in which the packet capacitor is precharged and the comparators
+decide, and a low half, in which a packet moves if the controller asked for one.
+
+| Phase | Switches on | Plate A | Plate B | Charge into S |
+|---|---|---|---|---|
+| precharge | p_pre, p_bm | vrefp | vmid | none |
+| up dump | p_as, p_bm | S | vmid | +Cp·Vs, va falls by one span |
+| down dump | p_am, p_bs | vmid | S | -Cp·Vs, va rises by one span |
+| hold | none | open | open | none |
+
+A dummy of plate A's wire and switch load is precharged to vrefn and joined to S with plate A,
+which takes plate A's parasitic charge back out of each up packet.
+
+| Event | Time |
+|---|---|
+| dump switches open (turn off) | rising edge of clk |
+| precharge (p_pre, p_bm) | from the rising edge plus t_no to the falling edge |
+| strobe rises, comparators evaluate | after the precharge starts, at least 5 ns after the dump switches open |
+| decisions held | in the comparators' SR latches until the next strobe |
+| residue sample instant | 5 ns before the falling edge |
+| strobe falls, controller registers up and dn | falling edge |
+| dump window (p_as, or p_am and p_bs) | from at least 10 ns after the falling edge to the next rising edge |
+
+The strobe never overlaps a dump, so comparator kickback is not trapped on Cp. The residue must
+be sampled 5 ns before the falling edge, where λ pairs with the count m as it stood before that
+edge. The decision of each strobe is counted at the next falling edge, and its packet moves
+in the low half that follows. A threshold crossing just after a strobe is therefore removed
+one and a half clocks later, and the va range allows for the charge of that delay at 60 nA.
+
+![phases at tt](timing_tt.png)
+
+The plot comes from the phases bench at tt on the schematic of the phase generator with
+estimated switch loads, made by `make timing-plot` (scripts/plot_timing.py) on commit 760f4fe.
+It shows an up dump and a down dump. Red dashed lines mark the residue sample instants and green
+dotted lines the rising edges of the strobe.
+
+### Count, reset and saturation
+
+| Register | Width | After pd or rst | Function |
+|---|---|---|---|
+| count | 10 | 0 | m in two's complement from -512 to +511, stepped by one per decision and saturating at both ends |
+| ovf | 1 | 0 | set when a step is asked at either end of the count, cleared only by reset |
+| ready | 1 | 0 | high from the fourth falling edge after pd falls |
+| rst | 1 | 1 | closes the reset switch from va to S and blocks dumps, falls as ready rises |
+| dump_up, dump_dn | 1 each | 0 | packet request for the low half that follows |
+| reset_edges | 3 | 0 | falling edges counted since pd fell |
+
+A decision of up moves an up packet and counts up, and a decision of dn does the opposite. With
+up and dn high together, no packet moves and nothing is counted. At either end of the count the
+packet still moves, so that va stays in range, and ovf is set. A down step from reset is counted
+as -1. Current drawn out of pdin raises va and counts up.
+
+A reading over an integration time is the difference of two samples, Δx = Δm + Δλ, in
+packets of Cp·Vs. The first residue after ready is the reset level of va plus
+the OTA offset, and it moves by up to about half a packet over the corners and the supply range
+(doc/design_review.rst), so a reading must take the first sample after ready as its zero.
+While a current flows, each packet also carries off 4 to 5 ns of it, 0.16 to 0.24 % of a packet
+at 60 nA over the corners, so x reads slightly low at high currents (the Model section gives
+carry_s at each corner, and doc/model_records.rst its effect over a whole record).
+
+### Power-down and wake-up
+
+While pd is high the controller is held in reset (rst high, ready low, count and ovf cleared),
+the phase outputs and the strobe are held low, the comparators stay reset, the bias opens the
+iref path and pulls nbias to vss, the OTA is off and the park switch holds S at vmid. The clock
+may keep running. After pd falls, the bias restarts, the OTA settles va to its reset level
+through the closed reset switch, and the controller raises ready at the fourth falling edge of
+clk. pd cuts a dump at once, without waiting for the clock.
+
+### Timing characteristics
+
+The figures below come from the clean-clone CI run of commit 760f4fe.
+
+| Parameter | Condition | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Non-overlap t_no | dump phase off to precharge on | at least 3 ns | 6.04 | 8.60 | 9.41 | 5.19 | schematic |
+| Phase overlap | phase pairs on together, above 10% of vdda | at most 0 pairs | 0 | 0 | 0 | 0 | schematic |
+| Strobe margin | dump switch open to strobe, at the switch gates | at least 5 ns | 10.1 | 14.2 | 15.7 | 8.71 | extracted core |
+| Window margin | falling edge to dump switch closing, at the switch gates | at least 10 ns | 18.5 | 25.6 | 28.2 | 15.9 | extracted core |
+| Comparator decision | 1 mV overdrive at 0.6 and 1.2 V | at most 20 ns | 0.87 | 1.48 | 1.29 | 0.65 | schematic |
+| Bias settling | pd fall to nbias within 1 mV of final | at most 1 us | 0.50 | 0.49 | 0.56 | 0.54 | schematic |
+| Wake-up | pd fall to the latest of ready, nbias within 1 mV and va within 1 mV while rst is high | at most 5 us | 1.65 | 1.65 | 1.65 | 1.65 | extracted core |
+
+## Electrical characteristics
+
+The figures below come from the clean-clone CI run of commit 760f4fe, which ran `signoff run`
+on signoff/mimtally.toml and signoff/core.toml. An empty cell is a corner at which the row is
+not run. "Extracted core" marks a bench whose deck holds the core as extracted from its layout
+(capacitance only) beside schematic comparators, bias and phases. "Schematic" marks a block
+bench on schematics with junction areas and estimated wire loads. "Model" marks a figure of
+model/mimtally.py with its parameters from block benches at the same corner.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical |
+| ss_cold | slow | 1.62 V | -40 C | high |
+| ss_hot | slow | 1.62 V | 125 C | high |
+| ff_hot | fast | 1.98 V | 125 C | low |
+
+| Parameter | Condition | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Packet discontinuity | worse of an up and a down step, six clocks each, before trim | at most 2% of a packet | 0.076 | 0.354 | 0.461 | 0.668 | extracted core |
+| Packet discontinuity, core configuration | signoff/core.toml, as above | at most 2% of a packet | 0.080 | 0.355 | 0.461 | 0.671 | extracted core |
+| Packet discontinuity, mismatch | worst of 25 fixed-seed samples | at most 2% of a packet | | 1.10 | 1.20 | | extracted core |
+| Miscount | 0 to 60 nA ramp over 100 clocks after ready | at most 0 clocks | 0 | 0 | 0 | 0 | extracted core |
+| Headroom | least distance of va, S and both packet plates from either rail over the ramp | at least 0.2 V | 0.498 | 0.349 | 0.326 | 0.637 | extracted core |
+| Phase margin, integrating | Cf, photodiode, 200 fF and both comparator inputs, the lower of Cp on and off S | at least 55 deg | 80.6 | 93.6 | 82.9 | 69.8 | extracted core |
+| Phase margin, reset | real reset switch closed | at least 45 deg | 58.9 | 51.7 | 61.0 | 50.7 | extracted core |
+| Loop bandwidth | the lower of Cp on and off S | at least 7 MHz | 9.05 | 14.0 | 7.38 | 7.35 | extracted core |
+| Reset switch | closed, at 0.9 V | at most 300 ohm | 45 | 240 | 125 | 29 | extracted core |
+| Active power | vdda, 20 clocks at 60 nA | at most 220 uW | 153.5 | | | | extracted core |
+| Power-down current | vdda and iref, clock running | at most 2 uA | | | | 0.233 | extracted core |
+| OTA DC gain | va at 0.9 V | at least 80 dB | 88.8 | 88.7 | 86.3 | 80.9 | schematic |
+| OTA offset | systematic, magnitude | at most 2.4 mV | 0.026 | 0.036 | 0.074 | 0.052 | schematic |
+| OTA offset, mismatch | worst of 25 fixed-seed samples | at most 2.4 mV | | 1.91 | 1.94 | | schematic |
+| Comparator kickback | on va | at most 10 mV | 3.75 | 3.89 | 5.84 | 1.84 | schematic |
+| Comparator offset | systematic, magnitude | at most 20 mV | 0.055 | 0.055 | 0.043 | 0.079 | schematic |
+| Comparator offset, mismatch | worse of up and down, worst of 25 samples | at most 20 mV | | 6.62 | 7.93 | | schematic |
+| Model residue | worst of x against the transistors over the ramp | at most 1% of a packet | 0.465 | 0.115 | 0.196 | 0.088 | model |
+| Model count | count difference at the end of the ramp | at most 0 counts | 0 | 0 | 0 | 0 | model |
+| Input-referred noise (stretch) | .noise at va, no packet events, 100 kHz to 1 GHz, an estimate | at most 300 e- rms | 1135 | | | | extracted core |
+| Dynamic range (stretch) | 511 packets over the noise floor with the dark current's shot noise | at least 110 dB | 110.91 | 111.38 | 96.98 | 95.82 | model |
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
+figure is an estimate from .noise with the loop held between packet events. Stretch rows are
+printed and gate nothing.
+
+The controller is judged by its RTL bench in Icarus and by the kit's stock OpenROAD flow for
+sky130hd, timed at the flow's slow and fast corners with a 5% derate. The figures below come
+from the clean-clone CI run of commit 760f4fe.
+
+| Parameter | Condition | Limit | Figure | Source |
+|---|---|---|---|---|
+| Failed checks | self-checking bench against a reference model | 0 | 0 | RTL |
+| Unknown outputs after reset | reset test | 0 | 0 | RTL |
+| Routing, DRC and antenna violations | routed | 0 | 0 | routed netlist |
+| Worst slack, slow corner | setup or hold, 5% derate | at least 0 ns | 0.749 | routed netlist |
+| Worst slack, fast corner | setup or hold, 5% derate | at least 0 ns | 0.235 | routed netlist |
+
+The shortest bench of each block was also run outside CI at seven crossings of the supply,
+temperature and process ranges that the four corners leave out (`make crossings`), and
+doc/crossings.rst holds those results.
+
+## Model
+
+model/mimtally.py steps the column one clock at a time: the charge into S moves va by g·ΔQ
+with the loop's lag, the comparators decide at the strobe instant less their preamplifier's
+delay, the count saturates at both ends, and a packet moves va by r_up·Vs or r_dn·Vs and
+carries off the current times carry_s. The model bench measures the parameters at each corner
+on the extracted core with short noiseless decks (one column with the dump requests from
+sources, the comparators with va from a source, the OTA and .noise), runs the transistor ramp
+beside them and compares the two. The figures below come from the clean-clone CI run of
+commit 760f4fe.
+
+| Parameter | Meaning | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| g (V/pC) | charge gain from S to va | 2.3548 | 2.0602 | 2.0601 | 2.7062 |
+| r_up, r_dn | packet ratios, up and down | 0.99902, 0.99771 | 1.00008, 1.00232 | 0.99934, 1.00262 | 0.99734, 0.99120 |
+| lag (ns) | va's lag behind a steady current | 7.20 | 6.57 | 9.10 | 8.62 |
+| carry (ns, up and down) | charge a packet carries off, per ampere flowing | 4.07, 3.88 | 3.83, 3.74 | 5.37, 5.34 | 4.45, 4.48 |
+| strobe edge, decision delay (ns) | clock edge to strobe, and the decision's offset from it | 10.84, -12.70 | 15.33, -13.90 | 16.70, -18.72 | 9.22, -11.42 |
+| vos_up, vos_dn (mV) | comparator thresholds from vrefp and vrefn at the decision | -0.140, -0.145 | -0.151, -0.047 | -0.140, -0.048 | -0.140, -0.143 |
+| dark current (pA) | junction at 0.9 V plus the core's own leakage into S | 6.1 | 0.9 | 5329 | 5329 |
+| qn, below band, dark shot (e-) | terms of the noise floor | 1135, 89, 204 | 1248, 89, 84 | 1407, 0, 6421 | 1113, 0, 5596 |
+
+## Curves
+
+![ramp at tt](ramp_tt.png)
+
+The ramp bench counts a photocurrent rising from 0 to 60 nA over 100 clocks on the extracted
+core at tt. The plot shows va, the count m and x = m + λ less its first sample, read at the
+sample instants. It was made by `make ramp` and committed with e2e53e4; the ramp deck, the
+cells and the controller have not changed since, and the layout script's one later change
+(8355e15) kept the same geometry.
+
+![model residue at tt](model_residue_tt.png)
+
+The model against the transistors over the same ramp at tt: x = m + λ from both, and their
+difference. The model is driven by the photocurrent that the ramp deck programs and by the dark
+current measured at the corner, with its parameters from the model bench's block benches on
+the extracted core. It was made by `make model-params` and committed with dace109.
+
+![noise at tt](noise_tt.png)
+
+The noise density at va with no packet events, and its integral as charge on Cf, come from the
+noise bench at tt on the extracted core, made by `make noise-plot` and committed with ee1a2d6. Most of
+the noise power lies above the loop crossover, where the compensation zero flattens
+the OTA's gain (doc/failures/ota-noise.rst).
+
+![model linearity](model_linearity.png)
+
+The linearity of x over a ramp to +511 packets runs on the model alone, since the record is far
+too long for a transistor run. The plot shows x less its best straight line against the charge,
+in % of a span, with the residue noise off (lines) and on (dots). The bow comes from the charge
+that each packet carries off in proportion to the current, which rises along the ramp. It was
+made by `make model-records` from the parameter files in model/params, which `make
+model-params` wrote from the model bench at each of the four corners, both committed with
+dace109, and
+doc/model_records.rst holds its tables.
+
+![model dynamic range](model_dr.png)
+
+The dynamic range is 20·log10 of 511 packets over the charge noise floor, which holds the
+.noise estimate, the noise below its band and the dark current's shot noise over the record.
+It was made by `make model-records` from the same parameter files.
+
+![core layout](core_layout.png)
+
+The plot of the drawn core is made by `make layout-plot` from build/gds/core.gds and was
+committed with 971c247; the layout script's later change (8355e15) kept the same geometry.
+Cp and Cf share a 4 x 4 common-centroid array of MIM units (rows ABBA, BAAB, BAAB, ABBA),
+with the packet switches and plate A's dummy below it, the reset switch to the right of the
+array and the OTA beyond it.
+
+## What is not met
+
+The items below stand in signoff/pending, and their figures come from the clean-clone CI run
+of commit 760f4fe. No release is cut while a binding row or an unbuilt part
+stands there. A stretch row is printed and gates nothing.
+
+| Item | Kind | Limit | Figure | Status |
+|---|---|---|---|---|
+| Input-referred noise | stretch row, tt | at most 300 e- rms | 1135 at tt | not met |
+| Dynamic range | stretch row, model | at least 110 dB | 110.91, 111.38, 96.98, 95.82 dB at tt, ss_cold, ss_hot, ff_hot | met at tt and ss_cold, not at ss_hot and ff_hot |
+
+The noise estimate is about four times the stretch row. Three recorded attempts on the OTA's
+compensation and second stage (doc/failures/ota-noise.rst) lowered it by less than a fifth on
+the schematic, and each cost the margin of another row, so the OTA as drawn was kept. The
+analysis there puts the floor of this OTA with a single-pole roll-off near 460 e-, so the row
+needs a different OTA, with the noise power above the loop crossover removed and a lower
+in-band density at the same loop bandwidth.
+
+At 125 C the dynamic range is bound by the photodiode's own dark current, about 5.3 nA from the
+kit's n+/p-well junction of the benches, whose shot noise over the 0.9 to 1.2 ms that 511
+packets take at 60 nA is 5,600 to 6,400 electrons, four to five times the macro's own noise.
+That alone limits the range to about 97 dB whatever the macro does, so no design change was
+tried on it.
+
+The step and ramp testbenches exceed the CPU budgets that the README gives under Benches.
+Neither was shortened, since the clocks that they simulate are what their rows judge.
+
+The comparators, the bias and the phase generator are not drawn, and their figures come from
+schematics with estimated wire loads. Photocurrents above 60 nA, a vddd that differs from vdda,
+and clock frequencies other than 2 MHz are not simulated.
