@@ -107,7 +107,10 @@ logic, 13516 failed checks; the missing Cp unit by disc, 12.3 to 12.9 % at every
 Two stretch rows, which gate nothing, are not met: noise at tt, and dynamic_range at ss_hot
 and ff_hot, where the photodiode's own dark current bounds it near 97 dB. They stand in
 [signoff/pending](signoff/pending) with their figures. The whole `.ci/run` took 712 s of wall
-time on 8 cores.
+time on 8 cores. A second clean-clone `.ci/run`, of commit 4f57e0c (the datasheet and these
+results added, and a change to the model bench that writes the same parameter files), gave
+the same verdicts and the same value of every row at every corner and sample, and of every
+figure that the model bench printed, in 700 s.
 
 The shortest bench of every block also ran at seven crossings of the specification's ranges
 (`make crossings`, outside CI); all 105 row results there are met, and doc/crossings.rst
