@@ -374,6 +374,9 @@ def report(directory, folders, corner):
     print(f"i_dark_pa = {parameters.i_dark_a * 1e12:.3f}")
     print(f"strobe_ns = {threshold['strobe_edge_s'] * 1e9:.3f}")
     print(f"decision_delay_ns = {threshold['decision_delay_s'] * 1e9:.3f}")
+    print(f"decision_ns = {parameters.strobe_s * 1e9:.3f}")
+    carried = parameters.g_v_per_c * END_CURRENT * parameters.carry_s / parameters.vs_v
+    print(f"carry_at_60na_pct = {100 * carried:.4f}")
     print(f"vos_up_mv = {parameters.vos_up_v * 1e3:.4f}")
     print(f"vos_dn_mv = {parameters.vos_dn_v * 1e3:.4f}")
     print(f"ota_gain_db = {gain_db:.2f}")

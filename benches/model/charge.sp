@@ -1,4 +1,4 @@
-mimtally model parameters: charge gain, loop lag, core leakage and both packet ratios of one column
+mimtally model parameters: charge gain, loop lag, core leakage, both packet ratios and the packet's carry, one column
 .include ../column.spice
 * the packet ratios must be known to 0.01 %, far below the default reltol of 1e-3
 .options klu reltol=1e-5

@@ -23,6 +23,10 @@ vlow low 0 0
 * phases and both comparators as in the afe; va comes from a source through the ota's output
 * resistance instead of the core, as a ramp that passes level + off at the strobe instant with
 * the given slope. The first strobe after the operating point decides, at about 30 ns.
+* The core is left out to keep the bisection short, so the switch lines p_* are unloaded. The
+* strobe has its own gate, and at tt it rose 10.8 ns after the clock here against 11 ns in the
+* phases bench with its estimated switch loads; a nanosecond moves a threshold by 0.14 mV at
+* the ramp's end slope.
 xphases vdda 0 clk low low low low p_pre p_as p_am p_bm p_bs strobe phases
 xadc va 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 vlevel level 0 1.2
