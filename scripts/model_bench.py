@@ -10,6 +10,7 @@ import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -34,7 +35,8 @@ SUBCKT = re.compile(r"(?i)^\s*\.subckt\s+(\S+)")
 ENDS = re.compile(r"(?i)^\s*\.ends\b")
 # ngspice reports a failed run in these words, and a batch run still exits 0
 FAILED = re.compile(r"(?im)^\s*(error\b|.*\btimestep too small\b|.*simulation\(s\) aborted|"
-                    r".*\bno such vector\b|.*\bcould not find\b|.*\bunknown subckt\b)")
+                    r".*\bno such vector\b|.*\bcould not find\b|.*\bunknown subckt\b|"
+                    r".*\bunable to open\b|.*\bmismatched xspice/co-simulator\b)")
 
 PERIOD = 500e-9
 HIGH = 250e-9
@@ -92,7 +94,17 @@ def compose(deck, folder, environment, parameters=None, replace=None):
         raise BenchError("PDK_ROOT is not a folder")
     lines = expand(deck, kit)
     title, body = lines[0], without_cells(lines[1:])
-    text = "\n".join(body).replace("$ROOT", environment["root"])
+    text = "\n".join(body)
+    os.makedirs(folder, exist_ok=True)
+    # ngspice lowercases the netlist, a quoted path too, so a file that the deck names under
+    # $ROOT is copied into the run folder and named there
+    for name in sorted(set(re.findall(r"\$ROOT/([^\"\s\]]+)", text))):
+        source = os.path.join(environment["root"], name)
+        if not os.path.isfile(source):
+            raise BenchError(f"{deck}: {source} is missing")
+        local = os.path.basename(name).lower()
+        shutil.copyfile(source, os.path.join(folder, local))
+        text = text.replace(f"$ROOT/{name}", f"./{local}")
     for name, value in (parameters or {}).items():
         text, count = re.subn(rf"(?im)^\.param\s+{name}\s*=\s*\S+\s*$", f".param {name}={value!r}", text)
         if count != 1:
@@ -101,7 +113,6 @@ def compose(deck, folder, environment, parameters=None, replace=None):
         if text.count(old) != 1:
             raise BenchError(f"{deck}: '{old}' is not there once")
         text = text.replace(old, new)
-    os.makedirs(folder, exist_ok=True)
     with open(environment["header"]) as handle:
         header = handle.read()
     with open(os.path.join(folder, "run.sp"), "w") as handle:

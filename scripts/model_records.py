@@ -20,7 +20,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 SEEDS = {"tt": 101, "ss_cold": 102, "ss_hot": 103, "ff_hot": 104}
 END_CURRENT_A = 60e-9
 
-# half a packet past the 511th, so the count reaches +511 two to three clocks before the end
+# half a packet past the 511th, so the count reaches +511 a clock or two before the end
 TARGET_PACKETS = 511.5
 
 

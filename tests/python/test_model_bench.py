@@ -44,3 +44,28 @@ def test_spice_numbers(text, value):
 def test_a_garbled_number_fails():
     with pytest.raises(model_bench.BenchError):
         model_bench.spice_number("six")
+
+
+def test_a_file_under_root_is_copied_beside_the_deck(tmp_path, monkeypatch):
+    # ngspice lowercases a quoted path, so a project under /tmp/tmp.AbC would lose its file
+    root = tmp_path / "Project.AbC"
+    (root / "build").mkdir(parents=True)
+    (root / "build" / "Controller.vvp").write_text("image")
+    (root / "deck.sp").write_text('title\n.model c d_cosim sim_args=["$ROOT/build/Controller.vvp"]\n')
+    (root / "header.spice").write_text("* header\n")
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    environment = {"root": str(root), "header": str(root / "header.spice"), "netlist": "cells.spice"}
+    folder = model_bench.compose(str(root / "deck.sp"), str(tmp_path / "Run"), environment)
+    deck = (tmp_path / "Run" / "run.sp").read_text()
+    assert 'sim_args=["./controller.vvp"]' in deck and "$ROOT" not in deck
+    assert (tmp_path / "Run" / "controller.vvp").read_text() == "image"
+    (root / "build" / "Controller.vvp").unlink()
+    with pytest.raises(model_bench.BenchError):
+        model_bench.compose(str(root / "deck.sp"), folder, environment)
+
+
+def test_an_icarus_image_that_cannot_open_fails_the_run():
+    log = "Circuit: t\n/tmp/x/controller.vvp: Unable to open input file.\n"
+    assert model_bench.FAILED.search(log)
