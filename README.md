@@ -107,10 +107,13 @@ logic, 13516 failed checks; the missing Cp unit by disc, 12.3 to 12.9 % at every
 Two stretch rows, which gate nothing, are not met: noise at tt, and dynamic_range at ss_hot
 and ff_hot, where the photodiode's own dark current bounds it near 97 dB. They stand in
 [signoff/pending](signoff/pending) with their figures. The whole `.ci/run` took 712 s of wall
-time on 8 cores. A second clean-clone `.ci/run`, of commit 4f57e0c (the datasheet and these
-results added, and a change to the model bench that writes the same parameter files), gave
-the same verdicts and the same value of every row at every corner and sample, and of every
-figure that the model bench printed, in 700 s.
+time on 8 cores. Two later clean-clone runs gave the same verdicts and the same value of
+every row at every corner and sample: of commit 4f57e0c (the datasheet and these results
+added, and a change to the model bench that writes the same parameter files) in 700 s, and of
+commit 538855c in 689 s. Between them a run of c75fcca in a folder made by mktemp, whose name
+has capitals, lost the model rows, because ngspice lowercased the path of the controller's
+image in the model bench's decks (doc/failures/model-bench-lowercase-path.rst); 538855c
+copies the image into each run folder, and its run was made in such a folder too.
 
 The shortest bench of every block also ran at seven crossings of the specification's ranges
 (`make crossings`, outside CI); all 105 row results there are met, and doc/crossings.rst
@@ -140,13 +143,17 @@ give A and the noise terms. The transistor ramp runs beside them, and the model,
 ramp deck's programmed photocurrent with the dark current measured at the corner and its noise
 off, is compared with it clock by clock.
 
+The figures below were printed by the model bench in the run of 538855c; decision_ns and
+carry_at_60na_pct are printed since that commit, and the others equal those of 760f4fe.
+
 | Figure at the corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | g (V/pC) | 2.3548 | 2.0602 | 2.0601 | 2.7062 |
 | r_up, r_dn | 0.99902, 0.99771 | 1.00008, 1.00232 | 0.99934, 1.00262 | 0.99734, 0.99120 |
 | lag (ns) | 7.20 | 6.57 | 9.10 | 8.62 |
 | carry, up and down (ns) | 4.07, 3.88 | 3.83, 3.74 | 5.37, 5.34 | 4.45, 4.48 |
-| decision from the clock's rising edge (ns) | -1.85 | 1.42 | -2.02 | -2.20 |
+| decision from the clock's rising edge (ns, decision_ns) | -1.85 | 1.42 | -2.02 | -2.20 |
+| carry at 60 nA (% of a packet, carry_at_60na_pct) | 0.19 | 0.16 | 0.22 | 0.24 |
 | dark current into S (pA) | 6.1 | 0.9 | 5329 | 5329 |
 | residue_err_pct with the sense source's record instead | 3.99 | 3.18 | 2.35 | 0.86 |
 | count_clocks_differ | 0 | 0 | 0 | 0 |
