@@ -66,17 +66,13 @@ if (( markers > drc )); then
     drc=$markers
 fi
 
-figure() {
-    local value
-    value=$(sed -n "s/^$1 = //p" "$2" | tail -n 1)
-    [[ $value =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || fail "no $1 in $2"
-    echo "$value"
-}
-
-# each corner in its own session
-corner_names=$(flow_variable CORNERS)
-declare -A setup hold
-corners=()
+# each corner in its own session: the flow's repair corners and the coldest slow corner
+corner_names=$(flow_variable TIMING_CORNERS)
+for corner in $(flow_variable CORNERS); do
+    [[ " $corner_names " == *" $corner "* ]] || fail "the flow's corner $corner is not in TIMING_CORNERS"
+done
+[[ " $corner_names " == *" slow_cold "* ]] || fail "TIMING_CORNERS lack slow_cold"
+corner_logs=()
 for corner in $corner_names; do
     lib=$(flow_variable "${corner^^}_LIB_FILES")
     [[ -f $lib ]] || fail "missing Liberty $lib"
@@ -89,39 +85,9 @@ for corner in $corner_names; do
     if grep -q '^Signal' "$log"; then
         fail "openroad crashed at $corner, log in $log"
     fi
-    setup[$corner]=$(figure setup_ns "$log")
-    hold[$corner]=$(figure hold_ns "$log")
-    slew=$(figure slew_violations "$log")
-    cap=$(figure cap_violations "$log")
-    electrical=$(( ${electrical:-0} + slew + cap ))
-    corners+=("$corner")
+    corner_logs+=("$corner=$log")
 done
-[[ -n ${setup[slow]:-} && -n ${setup[fast]:-} ]] || fail "the flow's CORNERS lack slow or fast"
 
-# antennas, from the last session
-antenna_nets=$(sed -n 's/.*ANT-0002\] Found \([0-9]*\) net violations.*/\1/p' "$log")
-[[ -n $antenna_nets ]] || fail "no antenna check in $log"
-
-cells=$(figure cells "$log")
-die_width=$(figure die_width_um "$log")
-die_height=$(figure die_height_um "$log")
-
-worse() {
-    python3 -c 'import sys; print(f"{min(float(sys.argv[1]), float(sys.argv[2])):.3f}")' "$1" "$2"
-}
-
-echo "violations = $(( drc + antenna_nets ))"
-echo "slack_slow_ns = $(worse "${setup[slow]}" "${hold[slow]}")"
-echo "slack_fast_ns = $(worse "${setup[fast]}" "${hold[fast]}")"
-for corner in "${corners[@]}"; do
-    echo "setup_${corner}_ns = ${setup[$corner]}"
-    echo "hold_${corner}_ns = ${hold[$corner]}"
-done
-echo "drc_errors = $drc"
-echo "antenna_nets = $antenna_nets"
-echo "electrical_violations = $electrical"
-echo "cells = $cells"
-echo "die_width_um = $die_width"
-echo "die_height_um = $die_height"
+python3 "$root/scripts/flow_figures.py" "$drc" "${corner_logs[@]}" || fail "no figures from the timing logs"
 echo "flow_wall_s = $wall"
 echo "flow_cpu_s = $(python3 -c 'import sys; print(f"{float(sys.argv[1]) + float(sys.argv[2]):.1f}")' "$user" "$system")"

@@ -44,7 +44,7 @@ run_test() {
         return 1
     fi
 
-    grep -E "^(covered|checked|ready|[0-9]+ output bits)" "$log" >&2 || true
+    grep -E "^(covered|checked|ready)" "$log" >&2 || true
     figures+=("$lines")
 }
 

@@ -5,9 +5,11 @@ module reset_test;
     localparam realtime PERIOD = 500ns;
     localparam realtime STEP = 5ns;
 
-    // every input driven from time zero, pd high
+    // every input driven from time zero; pd rises just after it, as at power-up, since a
+    // signal set at time zero can reach the simulator before the block that waits for its edge
+    localparam realtime PD_RISE = 1ns;
     logic       clk = 1'b0;
-    logic       pd = 1'b1;
+    logic       pd = 1'b0;
     logic       up = 1'b0;
     logic       dn = 1'b0;
     logic       rst, dump_up, dump_dn, ready, ovf;
@@ -22,8 +24,7 @@ module reset_test;
     int          instants = 0;
     string       stage = "pd high";
     bit          sampling = 1'b0;
-    int          power_up_unknown;
-    realtime     first_edge, ready_time, last_instant;
+    realtime     first_instant, ready_time, last_instant;
 
     assign outputs = {ovf, count, ready, dump_dn, dump_up, rst};
 
@@ -50,6 +51,7 @@ module reset_test;
         #(STEP / 2);
         while (sampling) begin
             instants++;
+            if (instants == 1) first_instant = $realtime;
             last_instant = $realtime;
             for (int i = 0; i < 15; i++) begin
                 if ($isunknown(outputs[i]) && !unknown_bits[i]) begin
@@ -66,13 +68,10 @@ module reset_test;
     initial begin
         $timeformat(-9, 1, " ns", 0);
 
-        // power-up, where the outputs wait for the first falling edge
-        @(negedge clk);
-        power_up_unknown = 0;
-        for (int i = 0; i < 15; i++) power_up_unknown += $isunknown(outputs[i]);
-        first_edge = $realtime;
+        // power-up with pd asserted; every output is checked from its rise on
+        #PD_RISE pd = 1'b1;
         sampling = 1'b1;
-        repeat (2) @(negedge clk);
+        repeat (3) @(negedge clk);
 
         @(posedge clk);
         #100ns pd = 1'b0;
@@ -89,12 +88,10 @@ module reset_test;
         #(PERIOD / 4);
         sampling = 1'b0;
 
-        $display("checked 15 output bits at %0d instants, every %t from %t to %t: pd high for 3 falling edges, then the 4 reset edges and 8 clocks with up and dn driven",
-                 instants, STEP, first_edge + STEP / 2, last_instant);
+        $display("checked 15 output bits at %0d instants, every %t from %t to %t: pd rising at %t and high for 3 falling edges, then the 4 reset edges and 8 clocks with up and dn driven",
+                 instants, STEP, first_instant, last_instant, PD_RISE);
         if (ready_time > 0) $display("ready rose at %t", ready_time);
         else $display("ready never rose");
-        $display("%0d output bits were unknown before the first falling edge, which is not checked",
-                 power_up_unknown);
         $display("unknown = %0d", ones(unknown_bits));
         $finish;
     end

@@ -1,0 +1,109 @@
+import pytest
+
+import flow_figures
+
+
+def timing_log(tmp_path, name, setup, hold, slew=0, cap=0, antennas=0, extra=""):
+    path = tmp_path / f"timing_{name}.log"
+    path.write_text(
+        "Startpoint: dump_up_reg\n"
+        "slack (MET)\n"
+        f"setup_ns = {setup:.3f}\n"
+        f"hold_ns = {hold:.3f}\n"
+        f"slew_violations = {slew}\n"
+        f"cap_violations = {cap}\n"
+        f"[INFO ANT-0002] Found {antennas} net violations.\n"
+        "[INFO ANT-0001] Found 0 pin violations.\n"
+        "cells = 180\n"
+        "die_width_um = 47.56\n"
+        "die_height_um = 47.56\n" + extra)
+    return str(path)
+
+
+def run(tmp_path, drc, corners):
+    read = {name: flow_figures.read_corner(timing_log(tmp_path, name, *values))
+            for name, values in corners.items()}
+    return flow_figures.figures(drc, read)
+
+
+@pytest.mark.parametrize("hot, cold, expected", [
+    ((2.192, 0.749), (1.692, 0.762), 0.749),
+    ((2.192, 0.749), (0.400, 0.762), 0.400),
+    ((0.300, 0.749), (1.692, 0.762), 0.300),
+    ((2.192, 0.749), (1.692, -0.050), -0.050),
+])
+def test_slack_slow_takes_every_slow_corner(tmp_path, hot, cold, expected):
+    out = run(tmp_path, 0, {"slow": hot, "slow_cold": cold, "fast": (4.051, 0.235)})
+    assert out["slack_slow_ns"] == pytest.approx(expected)
+    assert out["slack_fast_ns"] == pytest.approx(0.235)
+
+
+def test_slack_fast_is_not_taken_from_a_slow_corner(tmp_path):
+    out = run(tmp_path, 0, {"slow": (2.0, 0.1), "slow_cold": (1.5, 0.2), "fast": (4.0, 0.9)})
+    assert out["slack_fast_ns"] == pytest.approx(0.9)
+    assert out["slack_slow_ns"] == pytest.approx(0.1)
+
+
+def test_violations_count_slew_cap_antennas_and_drc(tmp_path):
+    out = run(tmp_path, 2, {"slow": (2.0, 0.7, 1, 0), "slow_cold": (1.7, 0.7, 0, 3),
+                            "fast": (4.0, 0.2, 0, 0, 1)})
+    assert out["electrical_violations"] == 4
+    assert out["antenna_nets"] == 1
+    assert out["violations"] == 2 + 4 + 1
+
+
+def test_clean_flow_has_no_violations(tmp_path):
+    out = run(tmp_path, 0, {"slow": (2.0, 0.7), "fast": (4.0, 0.2)})
+    assert out["violations"] == 0
+
+
+def test_missing_fast_corner_fails(tmp_path):
+    with pytest.raises(flow_figures.FlowError):
+        run(tmp_path, 0, {"slow": (2.0, 0.7), "slow_cold": (1.7, 0.7)})
+
+
+def test_missing_figure_fails(tmp_path):
+    path = tmp_path / "timing.log"
+    path.write_text("setup_ns = 1.0\n[INFO ANT-0002] Found 0 net violations.\n")
+    with pytest.raises(flow_figures.FlowError, match="hold_ns"):
+        flow_figures.read_corner(str(path))
+
+
+def test_garbled_figure_fails(tmp_path):
+    path = timing_log(tmp_path, "slow", 2.0, 0.7)
+    text = open(path).read().replace("hold_ns = 0.700", "hold_ns = nan")
+    open(path, "w").write(text)
+    with pytest.raises(flow_figures.FlowError, match="hold_ns"):
+        flow_figures.read_corner(path)
+
+
+def test_figure_printed_twice_fails(tmp_path):
+    path = timing_log(tmp_path, "slow", 2.0, 0.7, extra="setup_ns = 5.000\n")
+    with pytest.raises(flow_figures.FlowError, match="twice"):
+        flow_figures.read_corner(path)
+
+
+def test_missing_antenna_check_fails(tmp_path):
+    path = timing_log(tmp_path, "slow", 2.0, 0.7)
+    text = open(path).read().replace("[INFO ANT-0002] Found 0 net violations.\n", "")
+    open(path, "w").write(text)
+    with pytest.raises(flow_figures.FlowError, match="antenna"):
+        flow_figures.read_corner(path)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(flow_figures.FlowError):
+        flow_figures.read_corner(str(tmp_path / "absent.log"))
+
+
+def test_command_line(tmp_path, capsys):
+    slow = timing_log(tmp_path, "slow", 2.192, 0.749)
+    cold = timing_log(tmp_path, "slow_cold", 1.692, 0.762)
+    fast = timing_log(tmp_path, "fast", 4.051, 0.235)
+    flow_figures.main(["0", f"slow={slow}", f"slow_cold={cold}", f"fast={fast}"])
+    printed = capsys.readouterr().out
+    assert "slack_slow_ns = 0.749\n" in printed
+    assert "setup_slow_cold_ns = 1.692\n" in printed
+    assert "violations = 0\n" in printed
+    with pytest.raises(flow_figures.FlowError):
+        flow_figures.main(["x", f"slow={slow}", f"fast={fast}"])
