@@ -160,7 +160,9 @@ carry_s at each corner, and doc/model_records.rst its effect over a whole record
 
 ### Power-down and wake-up
 
-While pd is high the controller is held in reset (rst high, ready low, count and ovf cleared),
+The macro has no power-on reset. pd must be high while the supplies come up, because the
+controller's registers take their only reset from pd, asynchronously, and are unknown until
+it has been asserted. While pd is high the controller is held in reset (rst high, ready low, count and ovf cleared),
 the phase outputs and the strobe are held low, the comparators stay reset, the bias opens the
 iref path and pulls nbias to vss, the OTA is off and the park switch holds S at vmid. The clock
 may keep running. After pd falls, the bias restarts, the OTA settles va to its reset level
@@ -222,8 +224,10 @@ model/mimtally.py with its parameters from block benches at the same corner.
 | Dynamic range (stretch) | 511 packets over the noise floor with the dark current's shot noise | at least 110 dB | 110.91 | 111.38 | 96.98 | 95.82 | model |
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
-figure is an estimate from .noise with the loop held between packet events. Stretch rows are
-printed and gate nothing.
+figure is an estimate from .noise with the loop held between packet events. It leaves out the
+packets' own kT/C noise: each precharge of Cp samples about 254 e- rms at 27 C (the square root
+of kT·Cp), so a reading that moves n packets carries that noise n times over, added in power.
+The model carries it packet by packet (Model). Stretch rows are printed and gate nothing.
 
 The controller is judged by its RTL bench in Icarus and by the kit's stock OpenROAD flow for
 sky130hd, timed at the flow's slow and fast corners with a 5% derate. The figures below come
