@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.constants import elementary_charge
+from scipy.constants import Boltzmann, elementary_charge, zero_Celsius
 from scipy.integrate import quad
 
 COUNT_MIN = -512
@@ -14,6 +14,7 @@ COUNT_MAX = 511
 FULL_SCALE_CURRENT_A = 60e-9
 # half the span over which the current at a window's end is taken from the charge
 CURRENT_STEP_S = 2e-9
+DARK_READINGS = 2000
 
 SECTIONS = {
     "source": ("corner", "run"),
@@ -22,7 +23,7 @@ SECTIONS = {
     "integrator": ("g_v_per_c", "f_u_hz", "a", "beta"),
     "packet": ("r_up", "r_dn", "carry_s"),
     "comparators": ("vos_up_v", "vos_dn_v"),
-    "noise": ("i_dark_a", "qn_e", "q_low_e"),
+    "noise": ("temperature_c", "i_dark_a", "qn_e", "q_low_e"),
 }
 SECTION_OF = {name: section for section, names in SECTIONS.items() for name in names}
 TEXT = ("corner", "run")
@@ -55,6 +56,7 @@ class Parameters:
     carry_s: float
     vos_up_v: float
     vos_dn_v: float
+    temperature_c: float
     i_dark_a: float
     qn_e: float
     q_low_e: float
@@ -90,6 +92,7 @@ class Parameters:
             ("r_up", self.r_up > 0, "must be positive"),
             ("r_dn", self.r_dn > 0, "must be positive"),
             ("carry_s", self.carry_s >= 0, "must not be negative"),
+            ("temperature_c", self.temperature_c > -zero_Celsius, "must lie above absolute zero"),
             ("i_dark_a", self.i_dark_a >= 0, "must not be negative"),
             ("qn_e", self.qn_e >= 0, "must not be negative"),
             ("q_low_e", self.q_low_e >= 0, "must not be negative"),
@@ -135,8 +138,13 @@ class Parameters:
 
     @property
     def residue_sigma(self):
-        """Residue noise in spans."""
-        return self.qn_e * elementary_charge * self.g_v_per_c / self.vs_v
+        """Noise of one residue sample in spans: the .noise band and the band below it."""
+        return math.hypot(self.qn_e, self.q_low_e) * elementary_charge * self.g_v_per_c / self.vs_v
+
+    def packet_sigma_v(self, ratio):
+        """kT/C of a packet moved, √(2·k·T·Cp) with Cp = ratio/g, as a step of va."""
+        kelvin = self.temperature_c + zero_Celsius
+        return math.sqrt(2 * Boltzmann * kelvin * ratio * self.g_v_per_c)
 
 
 def _syntax_location(text, error):
@@ -193,12 +201,12 @@ def load_parameters(path):
 
 @dataclass
 class Record:
-    """Results per residue sample.
+    """Results per residue sample, one row a record where several noisy records run at once.
 
     count and ovf stand as they were before the falling edge after sample k, so x pairs the
     residue with that count. up, down and va_strobe belong to the strobe before sample k, whose
     decision is registered at that falling edge (row 0 holds the pending start decision).
-    charge is Q(t_k) - Q(0), without the loop's lag.
+    charge is Q(t_k) - Q(0), without the loop's lag or the dark current's shot noise.
     """
     time: np.ndarray
     count: np.ndarray
@@ -214,17 +222,14 @@ class Record:
 def decide(parameters, va):
     up = va > parameters.vrefp_v + parameters.vos_up_v
     down = va < parameters.vrefn_v + parameters.vos_dn_v
-    return bool(up), bool(down)
+    return up, down
 
 
 def count_step(count, ovf, up, down):
     """Falling edge: one step of the saturating count, with the sticky overflow."""
-    if up == down:
-        return count, ovf
-    step = 1 if up else -1
-    if not COUNT_MIN <= count + step <= COUNT_MAX:
-        return count, True
-    return count + step, ovf
+    step = np.where(up == down, 0, np.where(up, 1, -1))
+    outside = (count + step > COUNT_MAX) | (count + step < COUNT_MIN)
+    return np.where(outside, count, count + step), ovf | outside
 
 
 def packet(parameters, up, down, current):
@@ -233,10 +238,9 @@ def packet(parameters, up, down, current):
     The plate on S leaves with S's tracking error, which a current flowing at the window's
     end holds on it, so the charge current·carry_s leaves the integrator with the packet.
     """
-    if up == down:
-        return 0.0
     carried = parameters.g_v_per_c * current * parameters.carry_s
-    return (-parameters.packet_up_v if up else parameters.packet_down_v) - carried
+    moved = np.where(up, -parameters.packet_up_v, parameters.packet_down_v) - carried
+    return np.where(up == down, 0.0, moved)
 
 
 def integrated_charge(current, i_dark, instants):
@@ -250,18 +254,22 @@ def integrated_charge(current, i_dark, instants):
 
 
 def simulate(parameters, clocks, residue0, charge=None, current=None, count0=0, ovf0=False,
-             pending=(False, False), noise=False, seed=0):
+             pending=(False, False), noise=False, seed=0, records=None):
     """Run the column for `clocks` residue samples, sample k at t = k·period_s.
 
     The input is either charge, a callable Q(t) in coulombs drawn out of S (valid down to
     -1/(2π f_u) and already holding the dark current), or current, a callable photocurrent
-    i(t) in amperes to which the model adds i_dark.
+    i(t) in amperes to which the model adds i_dark. With noise on, each sample carries the
+    read noise, the charge carries the dark current's shot noise and each packet moved its
+    kT/C. records runs that many noisy copies at once, each a row of the Record's arrays;
+    without it the arrays hold one record.
     """
     if (charge is None) == (current is None):
         raise ValueError("give either charge or current")
     if not COUNT_MIN <= count0 <= COUNT_MAX:
         raise ValueError(f"count0 = {count0} is outside {COUNT_MIN} to {COUNT_MAX}")
     p = parameters
+    rows = 1 if records is None else records
     time = np.arange(clocks) * p.period_s
     strobe = time + p.strobe_offset_s
 
@@ -277,37 +285,60 @@ def simulate(parameters, clocks, residue0, charge=None, current=None, count0=0, 
     q_sample, q_strobe, q_now, q_before, q_after = np.split(values[1:], 5)
     closing_current = (q_after - q_before) / (2 * CURRENT_STEP_S)
 
+    # noise: read noise on each sample, the dark current's shot noise as a walk through the
+    # strobe and sample instants, and one kT/C draw for every packet that may move
     rng = np.random.default_rng(seed)
-    residue_noise = rng.normal(0.0, p.residue_sigma, clocks) if noise else np.zeros(clocks)
+    residue_noise = np.zeros((rows, clocks))
+    shot_strobe = np.zeros((rows, clocks))
+    shot_sample = np.zeros((rows, clocks))
+    packet_noise = np.zeros((rows, clocks))
+    if noise:
+        residue_noise = rng.normal(0.0, p.residue_sigma, (rows, clocks))
+        walked = np.empty(2 * clocks - 1)
+        walked[0::2], walked[1::2] = time, strobe[1:]
+        spans = np.diff(walked, prepend=walked[0])
+        walk = np.cumsum(rng.normal(0.0, 1.0, (rows, 2 * clocks - 1))
+                         * np.sqrt(elementary_charge * p.i_dark_a * spans), axis=1)
+        shot_sample = walk[:, 0::2]
+        shot_strobe[:, 1:] = walk[:, 1::2]
+        packet_noise = rng.normal(0.0, 1.0, (rows, clocks))
 
-    record = Record(time=time, count=np.zeros(clocks, dtype=int), residue=np.zeros(clocks),
-                    x=np.zeros(clocks), ovf=np.zeros(clocks, dtype=bool),
-                    up=np.zeros(clocks, dtype=bool), down=np.zeros(clocks, dtype=bool),
-                    va_strobe=np.full(clocks, np.nan), charge=q_now - q_now[0])
+    record = Record(time=time, count=np.zeros((rows, clocks), dtype=int),
+                    residue=np.zeros((rows, clocks)), x=np.zeros((rows, clocks)),
+                    ovf=np.zeros((rows, clocks), dtype=bool), up=np.zeros((rows, clocks), dtype=bool),
+                    down=np.zeros((rows, clocks), dtype=bool), va_strobe=np.full((rows, clocks), np.nan),
+                    charge=q_now - q_now[0])
 
     va_start = p.vmid_v + residue0 * p.vs_v
-    moved = 0.0
-    count, ovf = count0, ovf0
-    up, down = pending
+    moved = np.zeros(rows)
+    count = np.full(rows, count0)
+    ovf = np.full(rows, bool(ovf0))
+    up = np.full(rows, bool(pending[0]))
+    down = np.full(rows, bool(pending[1]))
+    sigma_up, sigma_down = p.packet_sigma_v(p.r_up), p.packet_sigma_v(p.r_dn)
     for k in range(clocks):
         if k > 0:
             # falling edge and dump window
             count, ovf = count_step(count, ovf, up, down)
-            moved += packet(p, up, down, closing_current[k])
+            sigma = np.where(up == down, 0.0, np.where(up, sigma_up, sigma_down))
+            moved = moved + packet(p, up, down, closing_current[k]) + sigma * packet_noise[:, k]
 
             # strobe
-            va = va_start + p.g_v_per_c * (q_strobe[k] - q_start) + moved
+            va = va_start + p.g_v_per_c * (q_strobe[k] - q_start + shot_strobe[:, k]) + moved
             up, down = decide(p, va)
-            record.va_strobe[k] = va
+            record.va_strobe[:, k] = va
 
         # residue sample
-        va = va_start + p.g_v_per_c * (q_sample[k] - q_start) + moved
-        record.residue[k] = (va - p.vmid_v) / p.vs_v + residue_noise[k]
-        record.count[k] = count
-        record.ovf[k] = ovf
-        record.up[k], record.down[k] = up, down
+        va = va_start + p.g_v_per_c * (q_sample[k] - q_start + shot_sample[:, k]) + moved
+        record.residue[:, k] = (va - p.vmid_v) / p.vs_v + residue_noise[:, k]
+        record.count[:, k] = count
+        record.ovf[:, k] = ovf
+        record.up[:, k], record.down[:, k] = up, down
 
     record.x = record.count + record.residue
+    if records is None:
+        for name in ("count", "residue", "x", "ovf", "up", "down", "va_strobe"):
+            setattr(record, name, getattr(record, name)[0])
     return record
 
 
@@ -317,15 +348,37 @@ def record_length_s(parameters):
     return COUNT_MAX * p.r_up * p.vs_v / (p.g_v_per_c * FULL_SCALE_CURRENT_A)
 
 
-def noise_floor_e(parameters):
-    """Terms of the charge floor in electrons: .noise band, below its band, dark shot noise."""
+def dark_readings(parameters, readings=DARK_READINGS, seed=0):
+    """Readings of a dark full-scale record in electrons, with every noise term of the model.
+
+    A reading is x at the end of the record less x at its start, two samples apart by the
+    time that 511 packets take at 60 nA. The photocurrent is zero, so only the dark current
+    moves charge, and where it moves packets their kT/C enters.
+    """
     p = parameters
-    dark = math.sqrt(p.i_dark_a * record_length_s(p) / elementary_charge)
-    return {"qn": p.qn_e, "q_low": p.q_low_e, "dark": dark,
-            "total": math.sqrt(p.qn_e ** 2 + p.q_low_e ** 2 + dark ** 2)}
+    clocks = round(record_length_s(p) / p.period_s) + 1
+    dark = lambda t: p.i_dark_a * t  # noqa: E731
+    record = simulate(p, clocks, 0.0, charge=dark, noise=True, seed=seed, records=readings)
+    return (record.x[:, -1] - record.x[:, 0]) * p.vs_v / (p.g_v_per_c * elementary_charge)
 
 
-def dynamic_range_db(parameters):
+def read_noise_e(parameters, readings=DARK_READINGS, seed=0):
+    """q_read: the rms of the dark readings about their mean, which is the dark charge."""
+    return float(np.std(dark_readings(parameters, readings, seed)))
+
+
+def noise_terms_e(parameters):
+    """Terms of the read noise in electrons, one sample or one packet each, with the dark
+    current's shot noise and the number of packets that it moves over the record."""
     p = parameters
-    q_floor = noise_floor_e(p)["total"] * elementary_charge
-    return 20 * math.log10(COUNT_MAX * p.r_up * p.vs_v / (p.g_v_per_c * q_floor))
+    length = record_length_s(p)
+    packet_charge = p.r_up * p.vs_v / p.g_v_per_c
+    return {"qn": p.qn_e, "q_low": p.q_low_e,
+            "dark": math.sqrt(p.i_dark_a * length / elementary_charge),
+            "ktc": p.packet_sigma_v(p.r_up) / p.g_v_per_c / elementary_charge,
+            "dark_packets": p.i_dark_a * length / packet_charge}
+
+
+def dynamic_range_db(parameters, q_read_e):
+    p = parameters
+    return 20 * math.log10(COUNT_MAX * p.r_up * p.vs_v / (p.g_v_per_c * q_read_e * elementary_charge))

@@ -9,7 +9,6 @@ the corner's header and the cells that signoff netlisted (the extracted core amo
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -42,6 +41,8 @@ PERIOD = 500e-9
 HIGH = 250e-9
 SAMPLE_BEFORE_EDGE = 5e-9
 RAMP_CLOCKS = 100
+FALL_CLOCKS = 20
+DARK_SEED = 2000
 # the end current of the ramp, which sets the threshold runs' slope and the dr record
 END_CURRENT = 60e-9
 ELEMENTARY_CHARGE = 1.602176634e-19
@@ -123,18 +124,21 @@ def compose(deck, folder, environment, parameters=None, replace=None):
 
 
 def simulate(folder):
-    """Run ngspice in folder; a non-zero exit or an error in the log fails the bench."""
+    """Run ngspice in folder; a non-zero exit or an error in the log fails the bench. Returns
+    the CPU seconds of the run."""
     log_path = os.path.join(folder, "run.log")
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     with open(log_path, errors="replace") as log:
         text = log.read()
     failed = FAILED.search(text)
-    if result.returncode != 0 or failed:
-        reason = failed[0].strip() if failed else f"exit {result.returncode}"
+    if process.returncode != 0 or failed:
+        reason = failed[0].strip() if failed else f"exit {process.returncode}"
         raise BenchError(f"{folder}: ngspice failed ({reason})")
-    return log_path
+    return usage.ru_utime + usage.ru_stime
 
 
 def at(record, names, instants):
@@ -142,10 +146,11 @@ def at(record, names, instants):
 
 
 def charge_parameters(folder):
-    """Charge gain, loop lag, core leakage, both packet ratios and the charge that a packet
-    carries off with a current flowing, from the charge run's thirteen residue samples."""
+    """Charge gain, loop lag, core leakage, both packet ratios, the charge that a packet
+    carries off with a current flowing and the dump window's opening, from the charge run's
+    thirteen residue samples and its four dumps."""
     record = read_wrdata(os.path.join(folder, "charge.dat"),
-                         ["clk", "va", "pdin", "vmid", "vs", "charge"])
+                         ["clk", "va", "pdin", "vmid", "vs", "charge", "p_as", "p_am"])
     middle = 0.5 * (np.min(record["clk"]) + np.max(record["clk"]))
     falling = edges(record["time"], record["clk"], middle, rising=False)
     falling = falling[falling > 1.2e-6]
@@ -180,39 +185,146 @@ def charge_parameters(folder):
     r_dn = ((va[6] - va[5]) - g * drawn(5, 6, leak)) / vs
     carry_up = (g * drawn(3, 4, leak) - r_up * vs - (va[4] - va[3])) / (g * closing[3])
     carry_dn = (g * drawn(10, 11, leak) + r_dn * vs - (va[11] - va[10])) / (g * closing[10])
+    opening = {name: window_opening(record["time"], record[name], falling) for name in ("p_as", "p_am")}
     return {"g": g, "gain_up": gain_up, "gain_dn": gain_dn, "leak": leak, "leaks": leaks,
             "lag_up": lag_up, "lag_dn": lag_dn, "r_up": r_up, "r_dn": r_dn,
-            "carry_up": carry_up, "carry_dn": carry_dn, "vs": vs, "vmid": vmid, "va": va}
+            "carry_up": carry_up, "carry_dn": carry_dn, "vs": vs, "vmid": vmid, "va": va,
+            "window_open_up": opening["p_as"], "window_open_dn": opening["p_am"]}
+
+
+def window_opening(time, gate, falling):
+    """Mean delay from a falling clock edge to the dump switch's gate rising in that clock,
+    over the charge run's two dumps in each direction."""
+    middle = 0.5 * (np.min(gate) + np.max(gate))
+    rising = edges(time, gate, middle, rising=True)
+    if len(rising) != 2 or np.max(gate) - np.min(gate) < 0.5:
+        raise BenchError(f"{len(rising)} dumps on a dump switch's gate, 2 expected")
+    delays = []
+    for instant in rising:
+        before = falling[falling < instant]
+        if not len(before) or instant - before[-1] > PERIOD - HIGH:
+            raise BenchError(f"a dump switch closes at {instant:.4g} s, outside a low clock")
+        delays.append(instant - before[-1])
+    return float(np.mean(delays))
 
 
 def threshold_parameters(folder):
     """Strobe instant and thresholds, the strobe moved by the comparator's decision delay."""
     log = os.path.join(folder, "run.log")
     slope = read_figure(log, "slope_v_per_s")
+    if not slope > 0:
+        raise BenchError(f"{log}: the slope of va is {slope:g} V/s, not positive")
     strobe = read_figure(log, "strobe_ns") * 1e-9
     rising, still = read_figure(log, "threshold_1"), read_figure(log, "threshold_2")
     delay = (still - rising) / slope
     return {"strobe_s": strobe + delay, "strobe_edge_s": strobe, "decision_delay_s": delay,
-            "up_threshold_v": still, "dn_threshold_v": read_figure(log, "threshold_3")}
+            "slope_v_per_s": slope, "up_threshold_v": still,
+            "dn_threshold_v": read_figure(log, "threshold_3")}
 
 
 def low_band_electrons(folder, dark):
-    """Charge noise below the .noise band: the input-referred current density over 2πf, less
-    the dark current's shot noise in that band, which the floor takes over the whole record."""
+    """Charge noise below the .noise band, less the dark current's shot noise in that band,
+    which the model takes over the whole record instead.
+
+    rest_e2 is what remains of the band's power once the shot noise is taken out. It is
+    negative where the band holds less than the shot noise of the dark current as measured;
+    q_low_e is then zero, since the noise of the band below 100 kHz is all the dark current's
+    shot noise, which the record holds.
+    """
     from plot_noise import integrated_electrons
     data = np.loadtxt(os.path.join(folder, "noise.dat"), ndmin=2)
-    if data.shape[1] != 4 or not np.all(np.isfinite(data)) or np.any(data[:, 3] <= 0):
+    if data.shape[1] != 4 or len(data) < 2 or not np.all(np.isfinite(data)) or np.any(data[:, 3] <= 0):
         raise BenchError(f"{folder}: noise.dat does not hold two positive spectra")
     frequency, current = data[:, 0], data[:, 3]
     band = float(integrated_electrons(frequency, current / (2 * np.pi * frequency), 1.0)[-1])
     shot = 2 * ELEMENTARY_CHARGE * dark / (2 * np.pi) ** 2 * (1 / frequency[0] - 1 / frequency[-1])
-    return math.sqrt(max(band ** 2 - shot / ELEMENTARY_CHARGE ** 2, 0.0)), band
+    shot_e = math.sqrt(shot) / ELEMENTARY_CHARGE
+    rest = band ** 2 - shot_e ** 2
+    return {"q_low_e": math.sqrt(max(rest, 0.0)), "band_e": band, "shot_e": shot_e, "rest_e2": rest}
 
 
-def ramp_record(folder):
-    from ramp_figures import COLUMNS, CLOCKS
-    trace = read_wrdata(os.path.join(folder, "ramp.dat"), COLUMNS)
-    return trace, sample_clocks(trace, CLOCKS, ["va", "vmid", "vs", "charge"])
+def clock_record(folder, name, clocks):
+    """The trace of a whole-column run and its samples at the clocks after ready."""
+    from ramp_figures import COLUMNS
+    trace = read_wrdata(os.path.join(folder, f"{name}.dat"), COLUMNS)
+    return trace, sample_clocks(trace, clocks, ["va", "vmid", "vs", "charge"])
+
+
+# a differing count is excused only where the decision lay this close to the threshold
+MARGIN_V = 2e-3
+
+
+def compare(model, count, residue, va_decision, up_threshold, dn_threshold):
+    """The model's record against the transistors' counts and residues, clock by clock.
+
+    va_decision[j] is the transistors' va at the model's decision instant of the strobe
+    before sample j. Where the counts differ at sample k, the strobe that made them differ is
+    the last one before k at which the two decided differently. The clock is excused only
+    where the transistors' va there lay within MARGIN_V of the threshold of that decision.
+    The residue error is the worst |λ_model - λ_transistors| where the counts agree and the
+    worst |x_model - x_transistors| at an excused clock, in packets.
+    """
+    count = np.asarray(count)
+    residue = np.asarray(residue, dtype=float)
+    va_decision = np.asarray(va_decision, dtype=float)
+    clocks = len(count)
+    if clocks < 2 or any(np.shape(array) != (clocks,) for array in
+                         (model.count, model.residue, residue, va_decision)):
+        raise BenchError("the model's record and the transistors' differ in length")
+    if not (np.all(np.isfinite(residue)) and np.all(np.isfinite(va_decision))
+            and np.all(np.isfinite(model.residue))):
+        raise BenchError("a residue or a decision level is not a number")
+
+    step_model, step_transistors = np.diff(model.count), np.diff(count)
+    decided_apart = np.nonzero(step_model != step_transistors)[0]
+    differ = np.nonzero(model.count != count)[0]
+    excused = np.zeros(clocks, dtype=bool)
+    for k in differ:
+        causes = decided_apart[decided_apart < k]
+        if not len(causes):
+            continue
+        j = causes[-1]
+        up = max(step_model[j], step_transistors[j]) > 0
+        threshold = up_threshold if up else dn_threshold
+        excused[k] = abs(va_decision[j] - threshold) <= MARGIN_V
+
+    agree = model.count == count
+    errors = np.concatenate((np.abs(model.residue - residue)[agree],
+                             np.abs(model.x - (count + residue))[excused]))
+    return {"differ": differ, "marginal": np.nonzero(excused)[0],
+            "count_diff": int(len(differ) - np.count_nonzero(excused)),
+            "residue_err_pct": 100 * float(np.max(errors)) if len(errors) else math.nan}
+
+
+def model_record(parameters, trace, sampled, photocharge, dark):
+    """The model driven by a whole-column run's programmed photocharge and the dark current
+    into s (the junction's and the core's leakage), against that run."""
+    start = sampled["time"][0]
+    clocks = len(sampled["time"])
+
+    def charge_at(t):
+        return photocharge(start + t) - photocharge(start) + dark * t
+
+    model = mimtally.simulate(parameters, clocks, float(sampled["residue"][0]), charge=charge_at,
+                              count0=int(sampled["count"][0]))
+    decision = start + model.time + parameters.strobe_offset_s
+    if decision[0] < trace["time"][0]:
+        raise BenchError("the first decision instant lies before the run's trace")
+    va_decision = np.interp(decision, trace["time"], trace["va"])
+    result = compare(model, sampled["count"], sampled["residue"], va_decision,
+                     parameters.vrefp_v + parameters.vos_up_v, parameters.vrefn_v + parameters.vos_dn_v)
+    return {**result, "model": model, "va_decision": va_decision}
+
+
+def combined(results):
+    """Figures over every record: counts summed, the worst residue error."""
+    errors = [result["residue_err_pct"] for result in results.values()]
+    if any(math.isnan(error) for error in errors):
+        raise BenchError("a record has no clock whose counts agree")
+    return {"residue_err_pct": max(errors),
+            "count_diff": sum(result["count_diff"] for result in results.values()),
+            "count_clocks_marginal": sum(len(result["marginal"]) for result in results.values()),
+            "count_clocks_differ": sum(len(result["differ"]) for result in results.values())}
 
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -251,14 +363,27 @@ def programmed(deck_path):
     return charge, current
 
 
+# values that no bench measures, with the reason each holds
+TYPED = {
+    "period_s": "typed: the benches' 2 MHz clock",
+    "high_s": "typed: the clock's high half",
+    "sample_s": "typed: the residue sample, 5 ns before the falling edge",
+}
+
+
 def write_parameters(path, corner, values):
-    lines = [f"# the model's parameters at {corner}, generated by scripts/model_bench.py from its block",
-             "# benches on the extracted core; make model-params copies them into model/params", ""]
+    lines = [f"# the model's parameters at {corner}, generated by scripts/model_bench.py; every",
+             "# value is measured by its block benches at this corner on the extracted core, except",
+             "# those marked typed and the corner's own temperature. make model-params copies them",
+             "# into model/params", ""]
     for section, names in mimtally.SECTIONS.items():
         lines.append(f"[{section}]")
         for name in names:
             value = values[name]
-            lines.append(f'{name} = "{value}"' if isinstance(value, str) else f"{name} = {float(value)!r}")
+            line = f'{name} = "{value}"' if isinstance(value, str) else f"{name} = {float(value)!r}"
+            if name in TYPED:
+                line += f"  # {TYPED[name]}"
+            lines.append(line)
         lines.append("")
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
@@ -271,47 +396,62 @@ def main():
     try:
         environment = {"root": os.getcwd(), "header": os.environ["SIGNOFF_HEADER"],
                        "netlist": os.environ["SIGNOFF_NETLIST"]}
+        temperature = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         sys.exit(f"model_bench: {missing} is not set")
+    except ValueError:
+        sys.exit(f"model_bench: SIGNOFF_TEMP = {os.environ['SIGNOFF_TEMP']!r} is not a number")
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     benches = os.path.join(environment["root"], "benches")
+    cpu = {}
 
     def run(deck, name, **options):
         folder = compose(os.path.join(benches, deck), os.path.join(directory, name), environment, **options)
-        return simulate(folder) and folder
+        cpu[name] = simulate(folder)
+        return folder
 
-    # the ramp beside the block benches, one after another
+    # the ramp beside the block benches and the fall; the threshold runs at the slope that
+    # the corner's own charge gain gives at the ramp's end current
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
             ramp = pool.submit(run, "ramp.sp", "ramp")
 
             def blocks():
-                return {
-                    "charge": run("model/charge.sp", "charge"),
-                    "threshold": run("model/threshold.sp", "threshold"),
-                    "ota": run("ota.sp", "ota"),
-                    "noise": run("noise.sp", "noise"),
-                    "noise_low": run("noise.sp", "noise_low", replace={
-                        "noise v(va) iphoto dec 20 100k 1g": "noise v(va) iphoto dec 20 1k 100k",
-                        "wrdata noise.dat onoise_spectrum": "wrdata noise.dat onoise_spectrum inoise_spectrum"}),
-                }
+                folders = {"charge": run("model/charge.sp", "charge")}
+                slope = charge_parameters(folders["charge"])["g"] * END_CURRENT
+                folders["threshold"] = run("model/threshold.sp", "threshold",
+                                           parameters={"slope": float(f"{slope:.6g}")})
+                folders["beta"] = run("model/beta.sp", "beta")
+                folders["ota"] = run("ota.sp", "ota")
+                folders["noise"] = run("noise.sp", "noise")
+                folders["noise_low"] = run("noise.sp", "noise_low", replace={
+                    "noise v(va) iphoto dec 20 100k 1g": "noise v(va) iphoto dec 20 1k 100k",
+                    "wrdata noise.dat onoise_spectrum": "wrdata noise.dat onoise_spectrum inoise_spectrum"})
+                folders["fall"] = run("model/fall.sp", "fall")
+                return folders
             folders = pool.submit(blocks).result()
             folders["ramp"] = ramp.result()
-    except (BenchError, OSError) as error:
+    except (BenchError, ValueError, OSError) as error:
         sys.exit(f"model_bench: {error}")
-    report(directory, folders, corner)
+    report(directory, folders, corner, temperature)
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"simulation_cpu_s = {sum(cpu.values()):.0f}")
 
 
-def report(directory, folders, corner):
-    """Parameters from the block benches, then the model against the ramp."""
+def report(directory, folders, corner, temperature):
+    """Parameters from the block benches, then the model against the ramp and the fall."""
     try:
         charge = charge_parameters(folders["charge"])
         threshold = threshold_parameters(folders["threshold"])
+        beta = read_figure(os.path.join(folders["beta"], "run.log"), "beta")
         gain_db = read_figure(os.path.join(folders["ota"], "run.log"), "ota_gain_db")
         qn = read_figure(os.path.join(folders["noise"], "run.log"), "qn_e")
         i_junction = read_figure(os.path.join(folders["charge"], "run.log"), "i_dark_a")
-        q_low, q_low_band = low_band_electrons(folders["noise_low"], i_junction + max(charge["leak"], 0.0))
-        trace, sampled = ramp_record(folders["ramp"])
+        low = low_band_electrons(folders["noise_low"], i_junction + max(charge["leak"], 0.0))
+        records = {"ramp": clock_record(folders["ramp"], "ramp", RAMP_CLOCKS),
+                   "fall": clock_record(folders["fall"], "fall", FALL_CLOCKS)}
+        photocharge = {name: programmed(os.path.join(folders[name], "run.sp"))[0] for name in records}
     except (BenchError, ValueError, OSError) as error:
         sys.exit(f"model_bench: {error}")
 
@@ -321,21 +461,22 @@ def report(directory, folders, corner):
         "run": f"signoff model bench at {corner}, extracted core",
         "period_s": PERIOD, "high_s": HIGH, "sample_s": SAMPLE_BEFORE_EDGE,
         "strobe_s": threshold["strobe_s"],
-        # the plan's least window opening; with f_u near 20 MHz it moves nothing
-        "window_open_s": 10e-9,
+        "window_open_s": 0.5 * (charge["window_open_up"] + charge["window_open_dn"]),
         "vmid_v": charge["vmid"], "vs_v": charge["vs"],
         "g_v_per_c": charge["g"], "f_u_hz": 1 / (2 * math.pi * lag),
-        "a": 10 ** (gain_db / 20),
-        # the plan's feedback factor with cp on s; only 1/(a·beta), about 1e-4, rests on it
-        "beta": 0.26,
+        "a": 10 ** (gain_db / 20), "beta": beta,
         "r_up": 1.0, "r_dn": 1.0, "carry_s": 0.5 * (charge["carry_up"] + charge["carry_dn"]),
         "vos_up_v": threshold["up_threshold_v"] - (charge["vmid"] + charge["vs"]),
         "vos_dn_v": threshold["dn_threshold_v"] - (charge["vmid"] - charge["vs"]),
+        "temperature_c": temperature,
         "i_dark_a": i_junction + max(charge["leak"], 0.0),
-        "qn_e": qn, "q_low_e": q_low,
+        "qn_e": qn, "q_low_e": low["q_low_e"],
     }
     # the ratios as measured hold the window's settling and the loop gain; the model applies both
-    fraction = mimtally.Parameters(**values).packet_fraction
+    try:
+        fraction = mimtally.Parameters(**values).packet_fraction
+    except mimtally.ParameterError as error:
+        sys.exit(f"model_bench: {error}")
     values["r_up"] = charge["r_up"] / fraction
     values["r_dn"] = charge["r_dn"] / fraction
     path = os.path.join(directory, "parameters.toml")
@@ -345,44 +486,47 @@ def report(directory, folders, corner):
     except mimtally.ParameterError as error:
         sys.exit(f"model_bench: {error}")
 
-    # the model driven by the ramp's programmed photocurrent with the dark current of its
-    # junction and the core's own leakage, both measured at this corner, and its noise off
-    start = sampled["time"][0]
+    # the model, noise off, driven by each run's programmed photocurrent with the dark current
+    # of its junction and the core's own leakage, both measured at this corner
     dark = i_junction + charge["leak"]
-    photocurrent, _ = programmed(os.path.join(folders["ramp"], "run.sp"))
-    clocks = len(sampled["time"])
+    try:
+        results = {name: model_record(parameters, trace, sampled, photocharge[name], dark)
+                   for name, (trace, sampled) in records.items()}
+        figures = combined(results)
+    except BenchError as error:
+        sys.exit(f"model_bench: {error}")
+    for name, (trace, sampled) in records.items():
+        write_comparison(os.path.join(directory, f"{name}_comparison.csv"), sampled, results[name])
+    shutil.copyfile(os.path.join(directory, "ramp_comparison.csv"), os.path.join(directory, "comparison.csv"))
 
-    def charge_at(t):
-        return photocurrent(start + t) + dark * t
-
-    model = mimtally.simulate(parameters, clocks, float(sampled["residue"][0]), charge=charge_at,
-                              count0=int(sampled["count"][0]))
-
-    # the same driven by the sense source's record, which reltol 1e-3 leaves noisy by a few
+    # the same driven by the ramp's sense record, which reltol 1e-3 leaves noisy by a few
     # tenths of a femtocoulomb a clock; printed beside the figures, not judged
+    trace, sampled = records["ramp"]
+    start = sampled["time"][0]
+
     def record_at(t):
         return np.interp(start + t, trace["time"], trace["charge"]) + charge["leak"] * t
 
-    recorded = mimtally.simulate(parameters, clocks, float(sampled["residue"][0]), charge=record_at,
-                                 count0=int(sampled["count"][0]))
-    transistors_x = sampled["count"] + sampled["residue"]
-    error = np.abs(model.x - transistors_x)
-    differ = np.nonzero(model.count != sampled["count"])[0]
-    with open(os.path.join(directory, "comparison.csv"), "w") as handle:
-        handle.write("clock,time_s,charge_c,count_transistors,residue_transistors,count_model,residue_model\n")
-        for k in range(clocks):
-            handle.write(f"{k},{sampled['time'][k]:.9e},{sampled['charge'][k] - sampled['charge'][0]:.6e},"
-                         f"{sampled['count'][k]},{sampled['residue'][k]:.6f},{model.count[k]},{model.residue[k]:.6f}\n")
+    recorded = mimtally.simulate(parameters, len(sampled["time"]), float(sampled["residue"][0]),
+                                 charge=record_at, count0=int(sampled["count"][0]))
+    recorded_error = np.max(np.abs(recorded.x - (sampled["count"] + sampled["residue"])))
+
+    q_read = mimtally.read_noise_e(parameters, seed=DARK_SEED)
+    terms = mimtally.noise_terms_e(parameters)
 
     print(f"g_v_per_pc = {parameters.g_v_per_c * 1e-12:.6f}")
     print(f"gain_up_dn_pct = {100 * (charge['gain_up'] / charge['gain_dn'] - 1):.4f}")
     print(f"r_up = {parameters.r_up:.6f}")
     print(f"r_dn = {parameters.r_dn:.6f}")
+    print(f"beta = {parameters.beta:.4f}")
     print(f"lag_ns = {lag * 1e9:.3f}")
     print(f"carry_up_ns = {charge['carry_up'] * 1e9:.3f}")
     print(f"carry_dn_ns = {charge['carry_dn'] * 1e9:.3f}")
+    print(f"window_open_up_ns = {charge['window_open_up'] * 1e9:.3f}")
+    print(f"window_open_dn_ns = {charge['window_open_dn'] * 1e9:.3f}")
     print(f"core_leak_pa = {charge['leak'] * 1e12:.3f}")
     print(f"i_dark_pa = {parameters.i_dark_a * 1e12:.3f}")
+    print(f"slope_v_per_us = {threshold['slope_v_per_s'] * 1e-6:.4f}")
     print(f"strobe_ns = {threshold['strobe_edge_s'] * 1e9:.3f}")
     print(f"decision_delay_ns = {threshold['decision_delay_s'] * 1e9:.3f}")
     print(f"decision_ns = {parameters.strobe_s * 1e9:.3f}")
@@ -393,19 +537,42 @@ def report(directory, folders, corner):
     print(f"ota_gain_db = {gain_db:.2f}")
     print(f"qn_e = {parameters.qn_e:.1f}")
     print(f"q_low_e = {parameters.q_low_e:.1f}")
-    print(f"q_low_band_e = {q_low_band:.1f}")
-    floor = mimtally.noise_floor_e(parameters)
-    print(f"q_dark_e = {floor['dark']:.1f}")
-    print(f"count_end = {sampled['count'][-1]}")
-    print(f"residue_err_pct = {100 * float(np.max(error)):.4f}")
-    print(f"residue_err_end_pct = {100 * float(error[-1]):.4f}")
-    print(f"record_residue_err_pct = {100 * float(np.max(np.abs(recorded.x - transistors_x))):.4f}")
-    print(f"count_diff = {abs(int(model.count[-1]) - int(sampled['count'][-1]))}")
-    print(f"count_clocks_differ = {len(differ)}")
-    if len(differ):
-        print("clocks where the counts differ: " + " ".join(str(k) for k in differ))
-    print(f"dr_db = {mimtally.dynamic_range_db(parameters):.2f}")
-    print(f"simulation_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+    print(f"q_low_band_e = {low['band_e']:.1f}")
+    print(f"q_low_shot_e = {low['shot_e']:.1f}")
+    print(f"q_low_rest_e2 = {low['rest_e2']:.4g}")
+    if low["rest_e2"] < 0:
+        print("the band below 100 kHz holds less than the dark current's shot noise, so q_low_e is 0 "
+              "and the record's shot noise stands for the whole band")
+    print(f"q_dark_e = {terms['dark']:.1f}")
+    print(f"q_ktc_packet_e = {terms['ktc']:.1f}")
+    print(f"dark_packets = {terms['dark_packets']:.2f}")
+    for name, (trace, sampled) in records.items():
+        result = results[name]
+        print(f"{name}_count_end = {sampled['count'][-1]}")
+        print(f"{name}_residue_err_pct = {result['residue_err_pct']:.4f}")
+        print(f"{name}_count_diff = {result['count_diff']}")
+        for label, clocks in (("differ", result["differ"]), ("are marginal", result["marginal"])):
+            if len(clocks):
+                print(f"{name}: clocks where the counts {label}: " + " ".join(str(k) for k in clocks))
+    print(f"record_residue_err_pct = {100 * float(recorded_error):.4f}")
+    print(f"residue_err_pct = {figures['residue_err_pct']:.4f}")
+    print(f"count_diff = {figures['count_diff']}")
+    print(f"count_clocks_marginal = {figures['count_clocks_marginal']}")
+    print(f"count_clocks_differ = {figures['count_clocks_differ']}")
+    print(f"q_read_e = {q_read:.1f}")
+    print(f"dr_db = {mimtally.dynamic_range_db(parameters, q_read):.2f}")
+
+
+def write_comparison(path, sampled, result):
+    model = result["model"]
+    excused = np.isin(np.arange(len(model.count)), result["marginal"])
+    with open(path, "w") as handle:
+        handle.write("clock,time_s,charge_c,count_transistors,residue_transistors,count_model,"
+                     "residue_model,va_decision_v,excused\n")
+        for k in range(len(model.count)):
+            handle.write(f"{k},{sampled['time'][k]:.9e},{sampled['charge'][k] - sampled['charge'][0]:.6e},"
+                         f"{sampled['count'][k]},{sampled['residue'][k]:.6f},{model.count[k]},"
+                         f"{model.residue[k]:.6f},{result['va_decision'][k]:.6f},{int(excused[k])}\n")
 
 
 if __name__ == "__main__":

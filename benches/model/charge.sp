@@ -1,4 +1,4 @@
-mimtally model parameters: charge gain, loop lag, core leakage, both packet ratios and the packet's carry, one column
+mimtally model parameters: charge gain, loop lag, core leakage, both packet ratios, the packet's carry and the dump window's opening, one column
 .include ../column.spice
 * the packet ratios must be known to 0.01 %, far below the default reltol of 1e-3
 .options klu reltol=1e-5
@@ -43,11 +43,11 @@ set num_threads=1
 op
 let i_dark_a = -i(vjunction)
 echo "i_dark_a = $&i_dark_a"
-save clk_src va pdin xcolumn.vmid xcolumn.vrefp vsense#branch
+save clk_src va pdin xcolumn.vmid xcolumn.vrefp vsense#branch xcolumn.xafe.p_as xcolumn.xafe.p_am
 tran 0.5n 7.3u 0 5n
 let charge = integ(vsense#branch)
 let vs = v(xcolumn.vrefp) - v(xcolumn.vmid)
-linearize clk_src va pdin xcolumn.vmid vs charge
-wrdata charge.dat clk_src va pdin xcolumn.vmid vs charge
+linearize clk_src va pdin xcolumn.vmid vs charge xcolumn.xafe.p_as xcolumn.xafe.p_am
+wrdata charge.dat clk_src va pdin xcolumn.vmid vs charge xcolumn.xafe.p_as xcolumn.xafe.p_am
 .endc
 .end

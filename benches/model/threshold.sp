@@ -3,7 +3,8 @@ mimtally model parameters: strobe instant and both comparator thresholds at a gi
 * a bisection to 0.1 mV on nodes near 1.2 V needs reltol below the default 1e-3
 .options reltol=1e-4
 
-* va's slope at the ramp's end current, 60 nA on about 425 fF
+* the slope of va at the ramp's end current, 60 nA on about 425 fF; the model bench sets it
+* from the charge gain of its corner
 .param slope=0.141e6
 
 vdda vdda 0 {vdd}

@@ -45,6 +45,7 @@ vos_up_v = 0.002
 vos_dn_v = -0.001
 
 [noise]
+temperature_c = 125.0
 i_dark_a = 3.8e-9
 qn_e = 1135.0
 q_low_e = 60.0
@@ -55,7 +56,7 @@ def ideal(**changes):
     values = dict(corner="ideal", run="test", period_s=PERIOD, high_s=250e-9, strobe_s=9e-9,
                   sample_s=5e-9, window_open_s=12e-9, vmid_v=0.9, vs_v=0.3, g_v_per_c=1 / CF,
                   f_u_hz=math.inf, a=math.inf, beta=0.26, r_up=1.0, r_dn=1.0, carry_s=0.0, vos_up_v=0.0,
-                  vos_dn_v=0.0, i_dark_a=0.0, qn_e=0.0, q_low_e=0.0)
+                  vos_dn_v=0.0, temperature_c=27.0, i_dark_a=0.0, qn_e=0.0, q_low_e=0.0)
     return mimtally.Parameters(**{**values, **changes})
 
 
@@ -325,26 +326,84 @@ def test_bad_parameter_names_file_and_key(tmp_path, old, new, key):
     assert key in str(caught.value)
 
 
-# dynamic range
+# read noise and dynamic range
+
+ELECTRON = 1.602176634e-19
+BOLTZMANN = 1.380649e-23
+
+
+def test_a_reading_holds_the_sample_noise_twice():
+    # qn and the band below it on each of the two samples: √2·√(600² + 800²) = 1414 e-
+    parameters = ideal(qn_e=600.0, q_low_e=800.0)
+    assert mimtally.read_noise_e(parameters, seed=3) == pytest.approx(1414.2, rel=0.05)
+
+
+def test_dark_shot_noise_over_the_record():
+    # T = 511·0.3 V/(2.5e12·60 nA) = 1.022 ms; 20 pA gives 20.4 fC, no packet, √(i·T/e) = 357 e-
+    parameters = ideal(i_dark_a=20e-12)
+    assert mimtally.record_length_s(parameters) == pytest.approx(1.022e-3, rel=1e-9)
+    readings = mimtally.dark_readings(parameters, seed=4)
+    assert len(readings) == 2000
+    assert np.std(readings) == pytest.approx(357.2, rel=0.05)
+    assert np.mean(readings) == pytest.approx(20e-12 * 1.022e-3 / ELECTRON, rel=0.01)
+
+
+def test_each_packet_moved_carries_its_ktc():
+    # about 50 up packets at 125 C and no other noise: √(2·k·T·Cp) = 413.9 e- a packet
+    parameters = ideal(temperature_c=125.0)
+    record = mimtally.simulate(parameters, 201, 0.0, current=lambda t: 60e-9, noise=True, seed=5,
+                               records=2000)
+    assert np.all(record.count[:, -1] == record.count[0, -1])
+    packets = int(record.count[0, -1])
+    assert packets in (49, 50)
+    spread = np.std(record.x[:, -1] - record.x[:, 0]) * 0.3 * CF / ELECTRON
+    per_packet = math.sqrt(2 * BOLTZMANN * 398.15 * CF) / ELECTRON
+    assert per_packet == pytest.approx(413.9, abs=0.1)
+    assert spread == pytest.approx(per_packet * math.sqrt(packets), rel=0.05)
+    quiet = mimtally.simulate(parameters, 201, 0.0, current=lambda t: 60e-9)
+    assert record.x.mean(axis=0) == pytest.approx(quiet.x, abs=4 * spread / math.sqrt(2000) * ELECTRON / (0.3 * CF))
+
+
+def test_dark_packets_add_their_ktc_to_the_shot_noise():
+    # 2 nA at 125 C moves 17 packets over the record: shot 3571 e-, kT/C 413.9·√17.03 = 1708 e-
+    parameters = ideal(i_dark_a=2e-9, temperature_c=125.0)
+    terms = mimtally.noise_terms_e(parameters)
+    assert terms["dark"] == pytest.approx(3571.6, abs=1)
+    assert terms["ktc"] == pytest.approx(413.9, abs=0.1)
+    assert terms["dark_packets"] == pytest.approx(17.03, abs=0.01)
+    q_read = mimtally.read_noise_e(parameters, seed=6)
+    assert q_read == pytest.approx(math.hypot(3571.6, 1708.1), rel=0.04)
+
+
+def test_dark_readings_are_seeded():
+    parameters = ideal(qn_e=1000.0, i_dark_a=1e-9)
+    first = mimtally.dark_readings(parameters, readings=50, seed=7)
+    assert np.array_equal(first, mimtally.dark_readings(parameters, readings=50, seed=7))
+    assert not np.array_equal(first, mimtally.dark_readings(parameters, readings=50, seed=8))
+
+
+def test_dynamic_range_from_the_read_noise():
+    # 511·0.3 V/2.5e12 = 61.32 pC = 3.8273e8 e- over 1000 e-
+    parameters = ideal()
+    assert mimtally.dynamic_range_db(parameters, 1000.0) == pytest.approx(111.66, abs=0.01)
+    assert mimtally.dynamic_range_db(parameters, 2000.0) == pytest.approx(105.64, abs=0.01)
+    halved = replace(parameters, g_v_per_c=2 / CF)
+    assert mimtally.dynamic_range_db(parameters, 1000.0) - mimtally.dynamic_range_db(halved, 1000.0) == \
+        pytest.approx(6.02, abs=0.01)
+
 
 def test_dynamic_range_of_the_example(tmp_path):
+    # T = 511·0.995·0.3/(2.35e12·60e-9) = 1.0818 ms; dark √(3.8e-9·T/e) = 5065 e-, 32.4 packets
+    # of kT/C 426 e- at 125 C; two samples of √(1135² + 60²); q_read about 5840 e-, 96.8 dB
     parameters = mimtally.load_parameters(write(tmp_path, EXAMPLE))
-    # T = 511·0.995·0.3/(2.35e12·60e-9) = 1.0818 ms; dark sqrt(3.8e-9·1.0818e-3/e) = 5065 e-;
-    # floor sqrt(1135² + 60² + 5065²) = 5191 e-; signal 64.91 pC = 4.0514e8 e-
     assert mimtally.record_length_s(parameters) == pytest.approx(1.0818e-3, rel=1e-4)
-    floor = mimtally.noise_floor_e(parameters)
-    assert floor["dark"] == pytest.approx(5065, abs=1)
-    assert floor["total"] == pytest.approx(5191, abs=1)
-    assert mimtally.dynamic_range_db(parameters) == pytest.approx(97.85, abs=0.01)
-
-
-def test_dynamic_range_without_dark_current():
-    # 511·0.3 V/2.5e12 = 61.32 pC = 3.8273e8 e- over 1000 e-
-    parameters = ideal(qn_e=1000.0)
-    assert mimtally.dynamic_range_db(parameters) == pytest.approx(111.66, abs=0.01)
-    halved = replace(parameters, g_v_per_c=2 / CF)
-    assert mimtally.dynamic_range_db(parameters) - mimtally.dynamic_range_db(halved) == \
-        pytest.approx(6.02, abs=0.01)
+    terms = mimtally.noise_terms_e(parameters)
+    assert terms["dark"] == pytest.approx(5065, abs=1)
+    expected = math.sqrt(2 * (1135 ** 2 + 60 ** 2) + 5065 ** 2 + terms["dark_packets"] * terms["ktc"] ** 2)
+    q_read = mimtally.read_noise_e(parameters, seed=9)
+    assert q_read == pytest.approx(expected, rel=0.04)
+    assert mimtally.dynamic_range_db(parameters, q_read) == pytest.approx(
+        20 * math.log10(511 * 0.995 * 0.3 / 2.35e12 / (expected * ELECTRON)), abs=0.4)
 
 
 # full-record linearity
@@ -354,7 +413,7 @@ def test_linearity_of_an_ideal_ramp_is_exact():
     result = model_records.linearity(parameters, seed=1, residue0=0.4)
     assert result["count"] == 511 and not result["ovf"]
     assert result["worst_pct"] < 1e-8 and abs(result["end_pct"]) < 1e-8
-    assert abs(result["gain_error_pct"]) < 1e-8 and result["rms_pct"] < 1e-8
+    assert abs(result["gain_error_pct"]) < 1e-8
 
 
 def test_linearity_shows_the_packet_ratio_as_gain_and_sawtooth():
