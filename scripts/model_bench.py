@@ -231,12 +231,13 @@ def low_band_electrons(folder, dark):
     q_low_e is then zero, since the noise of the band below 100 kHz is all the dark current's
     shot noise, which the record holds.
     """
-    from plot_noise import integrated_electrons
+    from plot_noise import ELECTRON, integrated_electrons
     data = np.loadtxt(os.path.join(folder, "noise.dat"), ndmin=2)
     if data.shape[1] != 4 or len(data) < 2 or not np.all(np.isfinite(data)) or np.any(data[:, 3] <= 0):
         raise BenchError(f"{folder}: noise.dat does not hold two positive spectra")
     frequency, current = data[:, 0], data[:, 3]
-    band = float(integrated_electrons(frequency, current / (2 * np.pi * frequency), 1.0)[-1])
+    # the plot's integral counts electrons of 1.602e-19 C
+    band = float(integrated_electrons(frequency, current / (2 * np.pi * frequency), 1.0)[-1]) * ELECTRON / ELEMENTARY_CHARGE
     shot = 2 * ELEMENTARY_CHARGE * dark / (2 * np.pi) ** 2 * (1 / frequency[0] - 1 / frequency[-1])
     shot_e = math.sqrt(shot) / ELEMENTARY_CHARGE
     rest = band ** 2 - shot_e ** 2
