@@ -15,6 +15,7 @@ FULL_SCALE_CURRENT_A = 60e-9
 # half the span over which the current at a window's end is taken from the charge
 CURRENT_STEP_S = 2e-9
 DARK_READINGS = 2000
+DARK_SEED = 2000
 
 SECTIONS = {
     "source": ("corner", "run"),
@@ -348,7 +349,7 @@ def record_length_s(parameters):
     return COUNT_MAX * p.r_up * p.vs_v / (p.g_v_per_c * FULL_SCALE_CURRENT_A)
 
 
-def dark_readings(parameters, readings=DARK_READINGS, seed=0):
+def dark_readings(parameters, readings=DARK_READINGS, seed=DARK_SEED):
     """Readings of a dark full-scale record in electrons, with every noise term of the model.
 
     A reading is x at the end of the record less x at its start, two samples apart by the
@@ -362,7 +363,7 @@ def dark_readings(parameters, readings=DARK_READINGS, seed=0):
     return (record.x[:, -1] - record.x[:, 0]) * p.vs_v / (p.g_v_per_c * elementary_charge)
 
 
-def read_noise_e(parameters, readings=DARK_READINGS, seed=0):
+def read_noise_e(parameters, readings=DARK_READINGS, seed=DARK_SEED):
     """q_read: the rms of the dark readings about their mean, which is the dark charge."""
     return float(np.std(dark_readings(parameters, readings, seed)))
 

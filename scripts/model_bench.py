@@ -42,7 +42,6 @@ HIGH = 250e-9
 SAMPLE_BEFORE_EDGE = 5e-9
 RAMP_CLOCKS = 100
 FALL_CLOCKS = 20
-DARK_SEED = 2000
 # the end current of the ramp, which sets the threshold runs' slope and the dr record
 END_CURRENT = 60e-9
 ELEMENTARY_CHARGE = 1.602176634e-19
@@ -512,7 +511,7 @@ def report(directory, folders, corner, temperature):
                                  charge=record_at, count0=int(sampled["count"][0]))
     recorded_error = np.max(np.abs(recorded.x - (sampled["count"] + sampled["residue"])))
 
-    q_read = mimtally.read_noise_e(parameters, seed=DARK_SEED)
+    q_read = mimtally.read_noise_e(parameters)
     terms = mimtally.noise_terms_e(parameters)
 
     print(f"g_v_per_pc = {parameters.g_v_per_c * 1e-12:.6f}")

@@ -96,10 +96,13 @@ def linearity(parameters, seed, residue0=0.0):
     }
 
 
-def dynamic_range(parameters):
-    floor = mimtally.noise_floor_e(parameters)
-    return {**floor, "record_ms": mimtally.record_length_s(parameters) * 1e3,
-            "dr_db": mimtally.dynamic_range_db(parameters)}
+def dynamic_range(parameters, seed=mimtally.DARK_SEED):
+    """The noise terms, and q_read and dr_db from the model's own dark readings."""
+    terms = mimtally.noise_terms_e(parameters)
+    q_read = mimtally.read_noise_e(parameters, seed=seed)
+    return {**terms, "packets_ktc": terms["ktc"] * math.sqrt(terms["dark_packets"]),
+            "record_ms": mimtally.record_length_s(parameters) * 1e3, "q_read": q_read,
+            "dr_db": mimtally.dynamic_range_db(parameters, q_read)}
 
 
 def csv_table(header, rows):
@@ -110,7 +113,7 @@ def csv_table(header, rows):
 
 
 def write_page(path, parameter_files, sources, lines_of_linearity, lines_of_range):
-    files = [f"``{parameter_files[corner]}`` ({sources[corner]}), seed {SEEDS[corner]}"
+    files = [f"``{parameter_files[corner]}`` ({sources[corner]}), linearity seed {SEEDS[corner]}"
              for corner in CORNERS]
     text = [
         "Model records",
@@ -134,9 +137,10 @@ def write_page(path, parameter_files, sources, lines_of_linearity, lines_of_rang
         "nonlinearity is x less its best straight line against the charge, in % of a span. Its bow",
         "comes from the charge that each packet carries off in proportion to the current (carry_s),",
         "which grows along the ramp, with the loop's lag behind the rising current. On it lie the",
-        "sawtooth of the packet ratio at each count step and, with noise on, the residue noise",
-        "σ = qn·e·g/Vs (against the line of the noiseless record). A full scale is 511 spans, so",
-        "1 % of a span is about 20 ppm of it.",
+        "sawtooth of the packet ratio at each count step and, with noise on, the read noise of each",
+        "sample with the kT/C of every packet moved, which walks x away from the noiseless record",
+        "by √n packets' worth after n packets (the noisy record is shown against the line of the",
+        "noiseless one). A full scale is 511 spans, so 1 % of a span is about 20 ppm of it.",
         "",
         *lines_of_linearity,
         ".. image:: model_linearity.png",
@@ -144,9 +148,17 @@ def write_page(path, parameter_files, sources, lines_of_linearity, lines_of_rang
         "Dynamic range",
         "-------------",
         "",
-        "The dynamic range is 20·log10(511·r_up·Vs/(g·q_floor)). The floor q_floor holds the",
-        ".noise estimate qn, the noise below the .noise band and the dark current's shot noise",
-        "over the time that 511 up packets take at 60 nA, added in quadrature.",
+        "A reading is the difference of two samples, x at the end of an integration less x at its",
+        "start. The read noise q_read is the rms, about their mean, of 2000 dark readings of the",
+        "model with its noise on, each over the time that 511 up packets take at 60 nA. They use",
+        "the model bench's seed, so dr_db here is the figure that the bench prints at each corner. The",
+        "model's noise holds the .noise estimate qn and the noise below its band on each sample,",
+        "the dark current's shot noise over the record, and the kT/C of every packet moved,",
+        "√(2·k·T·Cp) with Cp = r_up/g. At 125 C the dark current moves tens of packets during a",
+        "dark record, so their kT/C enters the floor there. The mean of the readings is the dark",
+        "charge, which dark subtraction removes. The dynamic range is",
+        "20·log10(511·r_up·Vs/(g·q_read)). Where the band below 100 kHz holds no more than the",
+        "dark current's shot noise, its own term is zero and the record's shot noise stands for it.",
         "",
         *lines_of_range,
         ".. image:: model_dr.png",
@@ -182,14 +194,15 @@ def plot_linearity(path, results):
 def plot_range(path, ranges):
     figure, axes = plt.subplots(1, 2, figsize=(9, 5), dpi=100)
     positions = np.arange(len(ranges))
-    terms = [("qn", ".noise band"), ("q_low", "below the band"), ("dark", "dark shot noise"),
-             ("total", "q_floor")]
-    width = 0.2
+    terms = [("qn", ".noise band, a sample"), ("q_low", "below the band, a sample"),
+             ("dark", "dark shot noise"), ("packets_ktc", "kT/C of dark packets"),
+             ("q_read", "q_read, a reading")]
+    width = 0.16
     for index, (key, label) in enumerate(terms):
-        axes[0].bar(positions + (index - 1.5) * width, [r[key] for r in ranges.values()], width,
-                    label=label)
+        heights = [max(r[key], 1.0) for r in ranges.values()]
+        axes[0].bar(positions + (index - 2) * width, heights, width, label=label)
     axes[0].set_yscale("log")
-    axes[0].set_ylim(top=axes[0].get_ylim()[1] * 10)
+    axes[0].set_ylim(10, axes[0].get_ylim()[1] * 10)
     axes[0].set_ylabel("rms charge (e-)")
     axes[0].legend(fontsize=8, ncol=2, loc="upper center")
     values = [r["dr_db"] for r in ranges.values()]
@@ -201,7 +214,8 @@ def plot_range(path, ranges):
     for axis in axes:
         axis.set_xticks(positions, list(ranges))
         axis.grid(True, axis="y", linewidth=0.3)
-    figure.suptitle("model, noise floor and dynamic range", fontsize=10)
+    figure.suptitle(f"model, {mimtally.DARK_READINGS} dark readings a corner: read noise and dynamic range",
+                    fontsize=10)
     figure.tight_layout()
     save_small(figure, path)
 
@@ -223,10 +237,11 @@ def main(parameter_dir, doc_dir):
              f"{r['end_pct']:.1f}", f"{r['gain_error_pct']:.3f}", f"{r['worst_pct']:.3f}",
              f"{r['rms_pct']:.3f}"]
             for corner, r in results.items()]
-    range_header = ["corner", "record (ms)", "qn (e-)", "below band (e-)", "dark (e-)",
-                    "q_floor (e-)", "dr_db"]
+    range_header = ["corner", "record (ms)", "qn (e-)", "below band (e-)", "dark shot (e-)",
+                    "dark packets", "kT/C a packet (e-)", "q_read (e-)", "dr_db"]
     range_rows = [[corner, f"{r['record_ms']:.3f}", f"{r['qn']:.0f}", f"{r['q_low']:.0f}",
-                   f"{r['dark']:.0f}", f"{r['total']:.0f}", f"{r['dr_db']:.2f}"]
+                   f"{r['dark']:.0f}", f"{r['dark_packets']:.1f}", f"{r['ktc']:.0f}",
+                   f"{r['q_read']:.0f}", f"{r['dr_db']:.2f}"]
                   for corner, r in ranges.items()]
     for table_header, table_rows in ((header, rows), (range_header, range_rows)):
         print(" | ".join(table_header))

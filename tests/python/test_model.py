@@ -432,3 +432,12 @@ def test_records_fail_without_a_corner_file(tmp_path):
     (tmp_path / "tt.toml").write_text(EXAMPLE)
     with pytest.raises(mimtally.ParameterError, match="ss_cold.toml"):
         model_records.main(tmp_path, tmp_path / "doc")
+
+
+def test_records_take_the_dynamic_range_from_dark_readings():
+    # two samples of 1000 e- against 511 packets of 120 fC: about 108.6 dB
+    result = model_records.dynamic_range(ideal(qn_e=1000.0), seed=11)
+    assert result["q_read"] == pytest.approx(1414.2, rel=0.05)
+    assert result["dr_db"] == pytest.approx(mimtally.dynamic_range_db(ideal(), result["q_read"]), abs=1e-9)
+    assert result["dr_db"] == pytest.approx(108.65, abs=0.45)
+    assert result["packets_ktc"] == 0 and result["record_ms"] == pytest.approx(1.022)
