@@ -23,8 +23,25 @@ count_clocks_marginal. residue_err_pct is the worst λ error where the counts ag
 compared at an excused clock. A twenty-clock record at -60 nA (benches/model/fall.sp, four
 down packets) runs beside the ramp, and both figures cover both records.
 
-Rerun on the transistor records of the model bench at tt on the extracted core, the moved
-thresholds now fail model_count: +60 mV on the up threshold gives count_diff 14, ±20 mV on
-it 4 and 7, ±20 mV on the down threshold 1 each (on the fall), and a decision instant moved
-by a quarter clock 6 and 4. r_dn moved by ±1 % gives residue_err_pct 3.99 %. The bench's own
-tests build synthetic columns on which each of these moves at least one count.
+The model bench's comparison was rerun with one parameter moved at a time on the records of
+its own runs on the extracted core (``python3 scripts/model_moves.py`` on the run folders of
+``signoff sim signoff/mimtally.toml model`` at tt and ff_hot):
+
+.. csv-table::
+   :header: "move", "count_diff, tt", "count_diff, ff_hot", "residue_err_pct, tt", "residue_err_pct, ff_hot"
+
+   "none", "0", "0", "0.465", "0.136"
+   "up threshold +60 mV", "14", "16", "0.438", "0.136"
+   "up threshold +20 mV", "4", "5", "0.457", "0.136"
+   "up threshold -20 mV", "7", "2", "0.478", "0.296"
+   "down threshold +20 mV", "1", "3", "0.465", "0.136"
+   "down threshold -20 mV", "1", "2", "0.465", "0.136"
+   "decision instant +125 ns", "6", "4", "0.474", "0.146"
+   "decision instant -125 ns", "4", "3", "0.459", "0.177"
+   "r_dn +1 %", "0", "0", "3.994", "3.843"
+   "r_dn -1 %", "0", "2", "3.988", "4.100"
+
+Every move fails model_count or model_residue at both corners. The down moves are seen only
+on the fall, which moves three or four packets, so a down move of less than about 20 mV can
+still pass there by chance. The bench's own tests build synthetic columns on which each of
+these moves changes at least one count.
