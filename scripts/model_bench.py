@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """The model against the transistors at one corner.
 
-Short noiseless block benches give the model its parameters, the transistor ramp gives the
-charge record and the counts, and the model, driven by that record with its noise off, is
-compared with the ramp clock by clock. Every deck is composed here from the bench decks with
-the corner's header and the cells that signoff netlisted (the extracted core among them).
+Short noiseless block benches give the model its parameters. The whole column then counts the
+0 to 60 nA ramp up and a -60 nA current down, and the model, driven by the same programmed
+currents with its noise off, is compared with both runs clock by clock. The read noise and the
+dynamic range come from the model's own dark readings. Every deck is composed here from the
+bench decks with the corner's header and the cells that signoff netlisted (the extracted core
+among them).
 """
 import math
 import os
