@@ -5,6 +5,7 @@ mimtally model parameters: the integrator's feedback factor with the packet's pl
 .include ../../cells/comparator.spice
 
 vdda vdda 0 {vdd}
+.param iref=2u
 
 * references, reference current and loads on va as in the noise bench
 vmid_source vmid_s 0 0.9
@@ -18,7 +19,7 @@ rrefn vrefn_s vrefn 1k
 crefn vrefn 0 10p
 
 vmirror vmirror 0 1.8
-ireference mirror_gate 0 2u
+ireference mirror_gate 0 {iref}
 xmirror_in mirror_gate mirror_gate vmirror vmirror sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmirror_out iref mirror_gate vmirror vmirror sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbias vdda 0 iref 0 nbias bias
