@@ -8,16 +8,39 @@
 xota vdda vss vmid pdin ota_out nbias pd ota
 xpacket vdda vss vmid vrefp vrefn pdin p_pre p_as p_am p_bm p_bs plate_a plate_b dummy as_b bs_b packet
 
-* cf, eight 47.8 fF units, smaller than cp's by the extracted wiring and reset switch across cf;
-* top plate on s, so the bottom-plate parasitic loads the driven node
-xcf1 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
-xcf2 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
-xcf3 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
-xcf4 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
-xcf5 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
-xcf6 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
-xcf7 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
-xcf8 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
+* cf, eight units of cp's size in the same array, with wiring that cp repeats; top plate on s,
+* so the bottom-plate parasitic loads the driven node
+xcf1 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf2 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf3 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf4 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf5 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf6 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf7 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf8 pdin va sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* ring of dummy units round the array, both plates on vss, so that no active unit sits at
+* an edge
+xring1 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xring2 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xring3 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xring4 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xring5 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xring6 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xring7 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xring8 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xring9 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xring10 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xring11 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xring12 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xring13 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xring14 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xring15 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xring16 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xring17 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xring18 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xring19 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xring20 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * reset switch, va to s
 * under 300 ohm at 0.9 V in every corner: 240 ohm slow and cold at 1.62 V, where the pmos carries most of it

@@ -38,6 +38,4 @@ xdummy_pre vdda vss p_pre dummy_pre_b dummy vrefn packet_switch
 xdummy_as vdda vss p_as dummy_as_b dummy s packet_switch
 * never on; it stands for the load of xam
 xdummy_am vdda vss vss dummy_am_b dummy vmid packet_switch
-* trim to vss, so that the dummy's load to still nodes equals plate a's in the extracted core
-xtrim dummy vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
 .ends packet

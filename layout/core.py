@@ -14,6 +14,7 @@ Plate B sits on S during a down dump, so any plate_b to va capacitance acts as f
 capacitance for down packets alone.
 """
 
+import math
 import os
 import sys
 
@@ -44,29 +45,28 @@ RESET_SWITCH = {
     "dp": ("pfet_01v8", 4, 0.25, 1),
 }
 MIM = (4.85, 4.85)
-# cf units on cp's sites, smaller by the extracted wiring and reset switch across cf. Steps
-# of 0.01 keep them centred on the grid.
-CF_MIM = (4.74, 4.74)
-SIZES = {"cp": MIM, "cf": CF_MIM}
-# dummy's trim to vss, sized from the extracted plate A and dummy loads
-TRIM = (2.05, 2.05)
-TRIM_GAP = 0.5
 
-# array: A is a Cp unit (plate_a over plate_b), B a Cf unit (pdin over va)
-ROWS = ["ABBA", "BAAB", "BAAB", "ABBA"]
-ROLES = {"A": "cp", "B": "cf"}
-PITCH = 9.4
+# grid: A is a Cp unit (plate_a over plate_b), B a Cf unit (pdin over va), R a ring dummy
+# with both plates on vss
+ROWS = ["RRRRRR", "RABBAR", "RBAABR", "RBAABR", "RABBAR", "RRRRRR"]
+ROLES = {"A": "cp", "B": "cf", "R": "ring"}
+PITCH = 10.8
 WIRE = 0.5
+STUB = 1.0
+# met4 of a track or stub, narrower than the met3 under it, so that the top plate's fringe
+# lands on its own bottom plate
+TOP_WIRE = 0.3
+TOP_STUB = 0.6
 SPINE = 1.0
-SPINE_GAP = 2.5
-# bottom plate past the capm
-MARGIN = 0.14
-# grounded met3 between bottom plates and wires of the two roles
-SHIELD = 0.3
-SHIELD_SPACE = 0.3
+SPINE_GAP = 1.6
 # Magic's capm.11: capm to unrelated met3
 CAPM_CLEAR = 1.34
-SHIELD_RISER = 0.8
+SHIELD = 0.4
+# vss line between a track and the other role's units that it passes
+SIDE = 0.3
+SPACE = 0.3
+# vss frame on met2, its centre line this far outside the grid's capm edges
+FRAME = 0.7
 
 # switch row, left to right; each dummy switch sits one cell left of its twin
 ROW = ["dummy_am", "am", "dummy_pre", "pre", "dummy_as", "as", "bm", "bs", "park"]
@@ -75,8 +75,14 @@ BUS_PITCH = 1.2
 BUS_TOP = -5.0
 ROW_TOP = -10.0
 PHASE_Y = -17.6
-RESET_GAP = 2.5
+RESET_GAP = 2.0
 OTA_GAP = 5.0
+# the dummy's trim: its met4 run under the row's buses, then a met4 plate over a met3 plate
+# on vss, below the OTA. Plate A's wiring to still nodes exceeds the dummy's by the array's
+# tracks and the reset switch's wire copy; wire of the same layers follows it at every skew.
+TRIM_Y = -9.6
+TRIM_X = 85.0
+TRIM_PLATE = (16.2, 14.0)
 
 # (net on the drain side x, net on the source side y, gate)
 SWITCHES = {
@@ -94,64 +100,85 @@ SWITCHES = {
 BUSES = ["plate_a", "dummy", "pdin", "vmid"]
 # probed inverter outputs: net, switch
 PROBED = {"as_b": "as", "bs_b": "bs"}
+# front-end layers that the reset switch's wire copy leaves out
+DEVICE_LAYERS = [dev.NWELL, dev.DIFF, dev.TAP, dev.NSDM, dev.PSDM, dev.LVTN]
 
 
-def array_units(rows=ROWS):
-    """Each unit's row, column, role, size and lower-left capm corner; row 0 is the top row.
+def array_units(rows=ROWS, sizes=None):
+    """Each site's row, column, role, size and lower-left capm corner; row 0 is the top row.
 
-    Every unit is centred on a site of cp's size, whatever its own size.
+    sizes maps a role to another unit size, which is centred on its site.
     """
+    sizes = sizes or {}
     units = []
     for r, row in enumerate(rows):
         for c, letter in enumerate(row):
             role = ROLES[letter]
-            w, l = SIZES[role]
+            w, l = sizes.get(role, MIM)
             units.append({"row": r, "col": c, "role": role, "size": (w, l),
                           "x": c * PITCH + (MIM[0] - w) / 2,
                           "y": (len(rows) - 1 - r) * PITCH + (MIM[1] - l) / 2})
     return units
 
 
-def array_size():
-    return (len(ROWS[0]) - 1) * PITCH + MIM[0], (len(ROWS) - 1) * PITCH + MIM[1]
+def grid_size(rows=ROWS):
+    return (len(rows[0]) - 1) * PITCH + MIM[0], (len(rows) - 1) * PITCH + MIM[1]
 
 
-def channel(k):
-    """Centre of the wiring channel left of column k; odd channels carry cp, even ones cf."""
-    return k * PITCH - (PITCH - MIM[0]) / 2
+def track_x(role, gap):
+    """Centre of a role's track in the gap left of column gap: cp keeps to the gap's left
+    side, cf to its right, with room for a shield line between it and the units beside it."""
+    offset = CAPM_CLEAR + SIDE + SPACE + WIRE / 2
+    if role == "cp":
+        return (gap - 1) * PITCH + MIM[0] + offset
+    return gap * PITCH - offset
 
 
-def x_column():
-    """Centre of a packet switch's x column."""
-    _, pins = switch(gdstk.Library(), "packet_switch", PACKET_SWITCH, SWITCH_WIDTH)
-    return centre(pins["x"])[0]
+def unit_gap(unit):
+    """Cp units take the gap on their right, Cf units the one on their left."""
+    return unit["col"] + 1 if unit["role"] == "cp" else unit["col"]
 
 
-def row_origin():
-    """Left edge of the switch row, which puts am's x column under channel 1."""
-    return channel(1) - ROW.index("am") * SWITCH_WIDTH - x_column()
+def spines(rows=ROWS):
+    """y ranges of the cp spine below the grid and the cf spine above it."""
+    _, height = grid_size(rows)
+    return {"cp": (-SPINE_GAP - SPINE, -SPINE_GAP),
+            "cf": (height + SPINE_GAP, height + SPINE_GAP + SPINE)}
 
 
-def plate_wires():
-    """Plate A's wire and the dummy's, as drawn: {net: [(layer, (x0, y0, x1, y1)), ...]}.
+def array_wires(units=None, rows=ROWS):
+    """Each role's stubs, tracks and spine as drawn: {role: [(layer, box), ...]}.
 
-    Plate A's wire is its met4 bus over its three switches and the riser from the bus to
-    the array's plate_a spine. The dummy's is the same pair one bus pitch lower, the bus
-    one switch to the left and the riser beside plate A's.
+    A stub joins a unit's plates to its role's track at the unit's centre height. Every cp
+    track runs from the top active row down into the cp spine, every cf track from the
+    bottom active row up into the cf spine, so the two roles' wiring is the same set of
+    shapes turned through 180 degrees.
     """
-    x0 = row_origin()
-    column = x_column()
-    riser = channel(1)
-    spine = -SPINE_GAP - SPINE
-    wires = {}
-    for net, shift in (("plate_a", 0), ("dummy", 1)):
-        taps = [x0 + ROW.index(s) * SWITCH_WIDTH + column for s in ROW if SWITCHES[s][0] == net]
-        y = BUS_TOP - shift * BUS_PITCH
-        x = riser - shift * 2 * WIRE
-        wires[net] = [
-            (MET4, (taps[0] - 0.25, y - 0.25, taps[-1] + 0.25, y + 0.25)),
-            (MET4, (x - 0.25, y + 0.25, x + 0.25, spine - shift * BUS_PITCH)),
-        ]
+    units = units or array_units(rows)
+    active = [u for u in units if u["role"] != "ring"]
+    centres = [u["y"] + u["size"][1] / 2 for u in active]
+    top_end, bottom_end = max(centres) + STUB / 2, min(centres) - STUB / 2
+    wires = {"cp": [], "cf": []}
+    for u in active:
+        x, y = u["x"], u["y"]
+        w, l = u["size"]
+        xc, yc = track_x(u["role"], unit_gap(u)), y + l / 2
+        if u["role"] == "cp":
+            wires["cp"] += [(MET3, (x + w, yc - STUB / 2, xc + WIRE / 2, yc + STUB / 2)),
+                            (MET4, (x + w - 0.1, yc - TOP_STUB / 2, xc + TOP_WIRE / 2,
+                                    yc + TOP_STUB / 2))]
+        else:
+            wires["cf"] += [(MET3, (xc - WIRE / 2, yc - STUB / 2, x, yc + STUB / 2)),
+                            (MET4, (xc - TOP_WIRE / 2, yc - TOP_STUB / 2, x + 0.1,
+                                    yc + TOP_STUB / 2))]
+    for role, (low, high) in spines(rows).items():
+        xs = [track_x(role, g) for g in sorted({unit_gap(u) for u in active if u["role"] == role})]
+        y0, y1 = (low, top_end) if role == "cp" else (bottom_end, high)
+        for layer, half in ((MET3, WIRE / 2), (MET4, TOP_WIRE / 2)):
+            for xc in xs:
+                wires[role].append((layer, (xc - half, y0, xc + half, y1)))
+        for layer in (MET3, MET4):
+            wires[role].append((layer, (xs[0] - WIRE / 2, low, xs[-1] + WIRE / 2, high)))
     return wires
 
 
@@ -181,118 +208,189 @@ def via3(cell, x, y):
     pad(cell, MET4, x, y, 0.5)
 
 
+def shield_via(cell, x, y):
+    """via2 from a shield line down to the met2 under it, inside the line's own width."""
+    pad(cell, dev.VIA2, x, y, 0.2)
+    pad(cell, MET2, x, y, 0.37)
+
+
 def draw_array(lib, top, units):
-    """Units, their channel wires and the spines: plate_a over plate_b below the array,
-    pdin over va above it. Returns the spines' y ranges and the shield's entry."""
-    cells = {role: dev.mim_unit(*size, name=f"mim_{role}", margin=MARGIN)[0]
-             for role, size in SIZES.items()}
-    for cell in cells.values():
-        lib.add(cell)
-    width, height = array_size()
-    below = (-SPINE_GAP - SPINE, -SPINE_GAP)
-    above = (height + SPINE_GAP, height + SPINE_GAP + SPINE)
-
-    # each unit to the channel of its role beside it, bottom plate on met3, top on met4
+    """Units, their wiring and the vss shield and frame. Returns the spines' y ranges."""
+    unit, _ = dev.mim_unit(*MIM, name="mim_unit", margin=0.14)
+    lib.add(unit)
     for u in units:
-        x, y = u["x"], u["y"]
-        w, l = u["size"]
-        top.add(gdstk.Reference(cells[u["role"]], (x, y)))
-        parity = 1 if u["role"] == "cp" else 0
-        k = u["col"] if u["col"] % 2 == parity else u["col"] + 1
-        xc, yc = channel(k), y + l / 2
-        if xc < x:
-            rect(top, MET3, xc - WIRE / 2, yc - 0.5, x, yc + 0.5)
-            rect(top, MET4, xc - WIRE / 2, yc - 0.5, x + 0.1, yc + 0.5)
-        else:
-            rect(top, MET3, x + w, yc - 0.5, xc + WIRE / 2, yc + 0.5)
-            rect(top, MET4, x + w - 0.1, yc - 0.5, xc + WIRE / 2, yc + 0.5)
-
-    # channels: cp down to the spines below, cf up to the spines above
-    columns = len(ROWS[0])
-    for k in range(columns + 1):
-        xc = channel(k)
-        low, high = (below[0], height) if k % 2 else (0, above[1])
-        for layer in (MET3, MET4):
-            rect(top, layer, xc - WIRE / 2, low, xc + WIRE / 2, high)
-    odd = [channel(k) for k in range(1, columns + 1, 2)]
-    even = [channel(k) for k in range(0, columns + 1, 2)]
-    for layer in (MET3, MET4):
-        rect(top, layer, odd[0] - WIRE / 2, below[0], odd[-1] + WIRE / 2, below[1])
-        rect(top, layer, even[0] - WIRE / 2, above[0], even[-1] + WIRE / 2, above[1])
-    shield = draw_shield(top, units)
-    return {"below": below, "above": above, "shield": shield}
-
-
-def shield_lines():
-    """Centres of the shield's horizontal lines: under the bottom row, between rows and over
-    the top row."""
-    rows = len(ROWS)
-    lines = [-CAPM_CLEAR - SHIELD / 2]
-    lines += [j * PITCH - (PITCH - MIM[1]) / 2 for j in range(1, rows)]
-    lines.append(array_size()[1] + CAPM_CLEAR + SHIELD / 2)
-    return lines
+        if u["role"] == "ring":
+            top.add(gdstk.Reference(unit, (u["x"], u["y"])))
+    for u in units:
+        if u["role"] != "ring":
+            top.add(gdstk.Reference(unit, (u["x"], u["y"])))
+    for role in ("cp", "cf"):
+        for layer, box in array_wires(units)[role]:
+            rect(top, layer, *box)
+    draw_shield(top, units)
+    return spines()
 
 
 def draw_shield(top, units):
-    """vss on met3 around the bottom plates, so that no plate_b wire or plate faces a va one.
+    """vss around the bottom plates: a met2 frame round the grid, met2 straps along the row
+    gaps, a met3 line down the middle of every gap between columns (between a cp track and a
+    cf track), met3 lines between a track and the other role's units beside it, and met3
+    lines between the rows of active units. Each ring unit is tied, both plates, to the
+    frame on its outer side."""
+    width, height = grid_size()
+    columns, rows = len(ROWS[0]), len(ROWS)
+    gap = PITCH - MIM[0]
 
-    Each unit has a vertical line on the side that faces the other role's channel. The
-    horizontal lines stop short of the channels, except where a channel ends: the odd
-    channels stop under the top line and the even ones over the bottom line, which joins
-    the whole shield. Returns the left end of the bottom line.
-    """
-    w = MIM[0]
-    half = SHIELD / 2
-    columns = len(ROWS[0])
-    clear = WIRE / 2 + SHIELD_SPACE
-    lines = shield_lines()
+    # frame and row straps
+    left, right, bottom, up = -FRAME, width + FRAME, -FRAME, height + FRAME
+    for y in (bottom, up):
+        rect(top, MET2, left - 0.25, y - 0.25, right + 0.25, y + 0.25)
+    for x in (left, right):
+        rect(top, MET2, x - 0.25, bottom - 0.25, x + 0.25, up + 0.25)
+    straps = [j * PITCH - gap / 2 for j in range(1, rows)]
+    for y in straps:
+        rect(top, MET2, left, y - 0.25, right, y + 0.25)
 
-    # vertical lines beside each unit
+    # lines down the gaps
+    for g in range(1, columns):
+        x = g * PITCH - gap / 2
+        rect(top, MET3, x - SHIELD / 2, bottom - 0.25, x + SHIELD / 2, up + 0.25)
+        for y in [bottom, up] + straps:
+            shield_via(top, x, y)
+
+    # lines beside each active unit where the other role's track passes it
     for u in units:
-        parity = 1 if u["role"] == "cp" else 0
-        level = len(ROWS) - 1 - u["row"]
-        y0, y1 = lines[level] - half, lines[level + 1] + half
-        site = u["col"] * PITCH
-        if u["col"] % 2 == parity:
-            x0 = site + w + CAPM_CLEAR
+        if u["role"] == "ring":
+            continue
+        if u["role"] == "cp":
+            x1 = u["x"] - CAPM_CLEAR
+            x0 = x1 - SIDE
         else:
-            x0 = site - CAPM_CLEAR - SHIELD
-        rect(top, MET3, x0, y0, x0 + SHIELD, y1)
+            x0 = u["x"] + u["size"][0] + CAPM_CLEAR
+            x1 = x0 + SIDE
+        rect(top, MET3, x0, u["y"] - gap / 2, x1, u["y"] + u["size"][1] + gap / 2)
 
-    # horizontal lines, broken at the channels that cross them
-    start = channel(0) - clear
-    for index, y in enumerate(lines):
-        if index == 0:
-            breaks = range(1, columns + 1, 2)
-        elif index == len(lines) - 1:
-            breaks = range(0, columns + 1, 2)
+    # lines between rows, from the cf track on the left to the cp track on the right
+    for c in range(1, columns - 1):
+        x0 = track_x("cf", c) + WIRE / 2 + SPACE
+        x1 = track_x("cp", c + 1) - WIRE / 2 - SPACE
+        for y in straps:
+            rect(top, MET3, x0, y - 0.25, x1, y + 0.25)
+            shield_via(top, (x0 + x1) / 2, y)
+
+    # ring ties
+    for u in units:
+        if u["role"] != "ring":
+            continue
+        x, y = u["x"], u["y"]
+        w, l = u["size"]
+        xc, yc = x + w / 2, y + l / 2
+        if u["row"] in (0, rows - 1):
+            if u["row"] == 0:
+                y0, y1, end = y + l - 0.2, up + 0.25, up
+            else:
+                y0, y1, end = bottom - 0.25, y + 0.2, bottom
+            for layer in (MET3, MET4):
+                rect(top, layer, xc - 0.5, y0, xc + 0.5, y1)
+            via_stack(top, xc, end, MET2, MET4)
         else:
-            breaks = range(columns + 1)
-        # only the bottom line runs on left of channel 0, towards the riser
-        first = start if index == 0 else channel(0) + clear
-        edges = [first] + [v for k in breaks for v in (channel(k) - clear, channel(k) + clear)]
-        edges.append(channel(columns) + clear)
-        for x0, x1 in zip(edges[::2], edges[1::2]):
-            if x1 - x0 > SHIELD:
-                rect(top, MET3, x0, y - half, x1, y + half)
-    return (start, lines[0])
+            if u["col"] == 0:
+                x0, x1, end = left - 0.25, x + 0.2, left
+            else:
+                x0, x1, end = x + w - 0.2, right + 0.25, right
+            for layer in (MET3, MET4):
+                rect(top, layer, x0, yc - 0.5, x1, yc + 0.5)
+            via_stack(top, end, yc, MET2, MET4)
+    return (left, bottom)
 
 
-def draw_trim(lib, top, riser, shield_y):
-    """The dummy's trim capacitor left of the dummy's riser: top plate joined to the riser's
-    upper end on met4, bottom plate up to the shield's bottom line on met3."""
-    w, l = TRIM
-    cell, _ = dev.mim_unit(w, l, name="mim_trim", margin=MARGIN)
-    lib.add(cell)
-    x, y = riser[0] - TRIM_GAP - w, riser[1] + 0.45
-    top.add(gdstk.Reference(cell, (x, y)))
-    rect(top, MET4, x + w - 0.1, riser[3] - 0.5, riser[0] + 0.01, riser[3])
-    rect(top, MET3, x + w / 2 - 0.25, y + l + MARGIN - 0.01, x + w / 2 + 0.25, shield_y)
+def x_column():
+    """Centre of a packet switch's x column."""
+    _, pins = switch(gdstk.Library(), "packet_switch", PACKET_SWITCH, SWITCH_WIDTH)
+    return centre(pins["x"])[0]
 
 
-def place_device(cell, sizes, name, x, y, mirror=False):
+def row_origin():
+    """Left edge of the switch row, which puts am's x column under the first cp track."""
+    return track_x("cp", 2) - ROW.index("am") * SWITCH_WIDTH - x_column()
+
+
+def plate_wires():
+    """Plate A's wire and the dummy's, as drawn: {net: [(layer, (x0, y0, x1, y1)), ...]}.
+
+    Plate A's wire is its met4 bus over its three switches and the riser from the bus to
+    the cp spine. The dummy's is the same pair one bus pitch lower, the bus one switch to
+    the left and the riser beside plate A's.
+    """
+    x0 = row_origin()
+    column = x_column()
+    riser = track_x("cp", 2)
+    spine = spines()["cp"][0]
+    wires = {}
+    for net, shift in (("plate_a", 0), ("dummy", 1)):
+        taps = [x0 + ROW.index(s) * SWITCH_WIDTH + column for s in ROW if SWITCHES[s][0] == net]
+        y = BUS_TOP - shift * BUS_PITCH
+        x = riser - shift * 2 * WIRE
+        wires[net] = [
+            (MET4, (taps[0] - 0.25, y - 0.25, taps[-1] + 0.25, y + 0.25)),
+            (MET4, (x - 0.25, y + 0.25, x + 0.25, spine - shift * BUS_PITCH)),
+        ]
+    return wires
+
+
+def draw_trim(top, bus, vss_riser):
+    """The dummy's trim: from the dummy bus's left end, down left of the buses below it, along
+    under them to the right, and into its plate; the plate's met3 goes to the vss riser."""
+    x = bus[0] - 3.0
+    rect(top, MET4, x - 0.25, bus[1], bus[0] + 0.01, bus[3])
+    rect(top, MET4, x - 0.25, TRIM_Y - 0.25, x + 0.25, bus[3])
+    rect(top, MET4, x - 0.25, TRIM_Y - 0.25, TRIM_X + 0.01, TRIM_Y + 0.25)
+    w, l = TRIM_PLATE
+    plate = rect(top, MET4, TRIM_X, TRIM_Y - 0.25, TRIM_X + w, TRIM_Y - 0.25 + l)
+    rect(top, MET3, TRIM_X - 1.0, plate[1] - 1.0, TRIM_X + w + 1.0, plate[3] + 1.0)
+    y = plate[1] - 0.5
+    rect(top, MET3, vss_riser - 0.25, y - 0.25, TRIM_X - 0.99, y + 0.25)
+    via2(top, vss_riser, y)
+    return plate
+
+
+def draw_reset_wiring(top, column_x, column_y, start, spine, turn=None):
+    """The reset switch's columns into the cf spine, which runs on to its va column: va on
+    met3 under pdin on met4. With turn=(cx, cy), the same shapes turned through 180 degrees
+    about that point, for the wire copy across Cp. Returns the met3 and met4 extensions."""
+    def put(layer, x0, y0, x1, y1):
+        if turn:
+            x0, y0, x1, y1 = 2 * turn[0] - x1, 2 * turn[1] - y1, 2 * turn[0] - x0, 2 * turn[1] - y0
+        return rect(top, layer, x0, y0, x1, y1)
+
+    low, high = spine
+    put(MET3, column_x[0], column_x[3] - 0.01, column_x[2], high)
+    y = low - 0.6
+    xc = centre(column_y)[0]
+    put(MET3, column_y[0], column_y[3] - 0.01, column_y[2], y + 0.25)
+    put(dev.VIA3, xc - 0.1, y - 0.1, xc + 0.1, y + 0.1)
+    put(MET3, xc - 0.25, y - 0.25, xc + 0.25, y + 0.25)
+    put(MET4, column_y[0], y - 0.25, column_y[2], high)
+    lower = put(MET3, start, low, column_x[2], high)
+    upper = put(MET4, start, low, column_x[2], high)
+    return lower, upper
+
+
+def wires_of(device, finger):
+    """A device's source and drain wiring alone: no front-end layers, gate or gate contact."""
+    copy = device.copy(f"{device.name}_wires")
+    for p in list(copy.polygons):
+        kind = (p.layer, p.datatype)
+        if kind in DEVICE_LAYERS + [POLY, dev.LICON, dev.NPC] or p.bounding_box()[0][1] > finger:
+            copy.remove(p)
+    return copy
+
+
+def place_device(cell, sizes, name, x, y, mirror=False, draw=True, wires_only=False):
     device, pins = dev.mosfet(*sizes, name=name, drain="below")
-    cell.add(gdstk.Reference(device, (x, y), x_reflection=mirror))
+    drawn = wires_of(device, sizes[1] / sizes[3]) if wires_only else device
+    if draw:
+        cell.add(gdstk.Reference(drawn, (x, y), x_reflection=mirror))
 
     def move(box):
         x0, y0, x1, y1 = box
@@ -303,16 +401,19 @@ def place_device(cell, sizes, name, x, y, mirror=False):
     out = {k: (v[0], v[1], move(v[2])) for k, v in pins.items() if k != "strips"}
     out["strips"] = [move(s) for s in pins["strips"]]
     out["box"] = move(tuple(v for corner in device.bounding_box() for v in corner))
-    out["cell"] = device
+    out["cell"] = drawn
     return out
 
 
-def switch(lib, name, sizes, width=None):
+def switch(lib, name, sizes, width=None, wires_only=False):
     """Transmission gate and its inverter: nfets below, pfets mirrored above, gates facing.
 
     x is the drain side of the gate and y the source side; both leave on met3 columns at the
     top edge. on enters on a met2 column at the bottom edge. Wide devices take their drains
     below their sources (devices.split_drains) to keep the gate's own x-y coupling low.
+
+    wires_only draws the gate's source and drain wiring and its x and y columns alone, in
+    the same places: the wiring that couples x to y, without devices.
     """
     cell = gdstk.Cell(name)
     lib.add(cell)
@@ -329,17 +430,43 @@ def switch(lib, name, sizes, width=None):
     yn = rail + 0.25 + max(finger[k] + 0.435 - below[k] for k in below)
     ym = yn + 0.6
     yp = yn + 1.2
-    n = place_device(cell, sizes["n"], f"{name}_n", xt, yn - finger["n"] - 0.435)
-    dn = place_device(cell, sizes["dn"], f"{name}_dn", xi, yn - finger["dn"] - 0.435)
-    p = place_device(cell, sizes["p"], f"{name}_p", xt, yp + finger["p"] + 0.435, mirror=True)
-    dp = place_device(cell, sizes["dp"], f"{name}_dp", xi, yp + finger["dp"] + 0.435, mirror=True)
-    for part in (n, dn, p, dp):
+    n = place_device(cell, sizes["n"], f"{name}_n", xt, yn - finger["n"] - 0.435,
+                     wires_only=wires_only)
+    dn = place_device(cell, sizes["dn"], f"{name}_dn", xi, yn - finger["dn"] - 0.435,
+                      draw=not wires_only)
+    p = place_device(cell, sizes["p"], f"{name}_p", xt, yp + finger["p"] + 0.435, mirror=True,
+                     wires_only=wires_only)
+    dp = place_device(cell, sizes["dp"], f"{name}_dp", xi, yp + finger["dp"] + 0.435,
+                      mirror=True, draw=not wires_only)
+    for part in (n, p) if wires_only else (n, dn, p, dp):
         lib.add(part["cell"])
     xx = max(n["box"][2], p["box"][2]) + 0.6
     width = width or round(xx + 1.0, 1)
     devices_top = max(p["box"][3], dp["box"][3])
     vdd_low = devices_top + 0.25
     height = vdd_low + rail
+
+    # x and y columns; a stub as tall as the via2 pad, since a narrower one leaves a notch
+    def tie(pin, column):
+        layer, _, box = pin
+        x, y = centre(box)
+        if layer == MET1[0]:
+            if box[2] - box[0] > 1.0:
+                x = box[0] + 0.2 if column < box[0] else box[2] - 0.2
+            via1(cell, x, y)
+        else:
+            x = box[0] if column < box[0] else box[2]
+        rect(cell, MET2, min(x, column), y - 0.185, max(x, column), y + 0.185)
+        via2(cell, column, y)
+        return y
+
+    ys = [tie(n["s"], xy), tie(p["s"], xy)]
+    xs = [tie(n["d"], xx), tie(p["d"], xx)]
+    y_column = rect(cell, MET3, xy - 0.25, min(ys) - 0.25, xy + 0.25, height)
+    x_column = rect(cell, MET3, xx - 0.25, min(xs) - 0.25, xx + 0.25, height)
+    pins = {"x": x_column, "y": y_column, "width": width, "height": height}
+    if wires_only:
+        return cell, pins
 
     # rails, taps and well
     vss = rect(cell, MET1, 0, 0, width, rail)
@@ -372,26 +499,8 @@ def switch(lib, name, sizes, width=None):
     via1(cell, xo, yn)
     on = rect(cell, MET2, xo - 0.13, 0, xo + 0.13, yn + 0.16)
 
-    # x and y columns; a stub as tall as the via2 pad, since a narrower one leaves a notch
-    def tie(pin, column):
-        layer, _, box = pin
-        x, y = centre(box)
-        if layer == MET1[0]:
-            if box[2] - box[0] > 1.0:
-                x = box[0] + 0.2 if column < box[0] else box[2] - 0.2
-            via1(cell, x, y)
-        else:
-            x = box[0] if column < box[0] else box[2]
-        rect(cell, MET2, min(x, column), y - 0.185, max(x, column), y + 0.185)
-        via2(cell, column, y)
-        return y
-
-    ys = [tie(n["s"], xy), tie(p["s"], xy)]
-    xs = [tie(n["d"], xx), tie(p["d"], xx)]
-    y_column = rect(cell, MET3, xy - 0.25, min(ys) - 0.25, xy + 0.25, height)
-    x_column = rect(cell, MET3, xx - 0.25, min(xs) - 0.25, xx + 0.25, height)
-    return cell, {"x": x_column, "y": y_column, "on": on, "onb": onb, "vss": vss, "vdda": vdda,
-                  "width": width, "height": height}
+    pins.update({"on": on, "onb": onb, "vss": vss, "vdda": vdda})
+    return cell, pins
 
 
 def load_ota(lib):
@@ -407,7 +516,8 @@ def build(with_ota=True):
     ota_cell, ota_pins = load_ota(lib) if with_ota else (None, None)
     top = gdstk.Cell("core")
     lib.add(top)
-    spines = draw_array(lib, top, array_units())
+    width, height = grid_size()
+    spine = draw_array(lib, top, array_units())
 
     # switch row below the array, reset switch right of the array
     packet = switch(lib, "packet_switch", PACKET_SWITCH, SWITCH_WIDTH)
@@ -424,21 +534,27 @@ def build(with_ota=True):
         x += pins["width"]
     row_right = x
 
-    # shield down to the first switch's vss rail, left of the row
-    start, shield_y = spines["shield"]
+    # frame down to the first switch's vss rail
     rail = cells[ROW[0]]["vss"]
-    riser = rail[0] - SHIELD_RISER
     rail_y = centre(rail)[1]
-    rect(top, MET3, riser - SHIELD / 2, shield_y - SHIELD / 2, start, shield_y + SHIELD / 2)
-    rect(top, MET3, riser - SHIELD / 2, rail_y, riser + SHIELD / 2, shield_y + SHIELD / 2)
-    via_stack(top, riser, rail_y, MET1, MET3)
-    rect(top, MET1, riser - 0.17, rail[1], rail[0] + 0.01, rail[3])
+    rect(top, MET2, -FRAME - 0.25, rail_y - 0.2, -FRAME + 0.25, -FRAME)
+    rect(top, MET2, -FRAME - 0.25, rail_y - 0.2, rail[0] + 0.45, rail_y + 0.2)
+    via1(top, rail[0] + 0.3, rail_y)
 
-    reset_x = channel(len(ROWS[0])) + RESET_GAP
-    reset_y = spines["above"][0] - 2.0 - reset[1]["height"]
+    # reset switch below the cf spine's right end, and its wire copy turned about the
+    # grid's centre, below-left of the cp spine
+    reset_x = width + RESET_GAP
+    reset_y = spine["cf"][0] - 2.0 - reset[1]["height"]
     top.add(gdstk.Reference(reset[0], (reset_x, reset_y)))
     cells["reset"] = {k: shifted(v, reset_x, reset_y) if isinstance(v, tuple) else v
                       for k, v in reset[1].items()}
+    copy, _ = switch(lib, "reset_switch_wires", RESET_SWITCH, wires_only=True)
+    turn = (width / 2, height / 2)
+    copy_x, copy_y = 2 * turn[0] - reset_x, 2 * turn[1] - reset_y
+    top.add(gdstk.Reference(copy, (copy_x, copy_y), rotation=math.pi))
+    start = track_x("cf", len(ROWS[0]) - 2) - WIRE / 2
+    va, pdin = draw_reset_wiring(top, cells["reset"]["x"], cells["reset"]["y"], start, spine["cf"])
+    draw_reset_wiring(top, cells["reset"]["x"], cells["reset"]["y"], start, spine["cf"], turn)
     corridor = max(row_right, reset_x + reset[1]["width"]) + 0.6
 
     # buses over the row
@@ -455,30 +571,19 @@ def build(with_ota=True):
     for net in ("plate_a", "dummy"):
         for layer, box in wires[net]:
             rect(top, layer, *box)
-    draw_trim(lib, top, wires["dummy"][1][1], spines["shield"][1])
-    s_riser = channel(len(ROWS[0]))
+    s_riser = width + FRAME + 0.9
     taps["pdin"].append(s_riser)
     for net in ("pdin", "vmid"):
         y = bus_y[net]
         rect(top, MET4, min(taps[net]) - 0.25, y - 0.25, max(taps[net]) + 0.25, y + 0.25)
 
-    # pdin down from the last cf channel to its bus; plate_b's switches up to its spine
-    rect(top, MET4, s_riser - WIRE / 2, bus_y["pdin"], s_riser + WIRE / 2, 0.01)
+    # pdin up the grid's right side to its spine; plate_b's switches up to the cp spine
+    rect(top, MET4, s_riser - WIRE / 2, bus_y["pdin"], s_riser + WIRE / 2, spine["cf"][0] + 0.01)
     b_columns = [cells[s]["x"] for s in ROW if SWITCHES[s][0] == "plate_b"]
+    cp_low, cp_high = spine["cp"]
     for column in b_columns:
-        rect(top, MET3, column[0], column[3] - 0.01, column[2], spines["below"][1])
-    rect(top, MET3, channel(1), spines["below"][0], b_columns[-1][2], spines["below"][1])
-
-    # reset switch: x column up into va's spine, y column over it to pdin's
-    va_column, s_column = cells["reset"]["x"], cells["reset"]["y"]
-    above = spines["above"]
-    rect(top, MET3, va_column[0], va_column[3] - 0.01, va_column[2], above[1])
-    rect(top, MET3, channel(0), above[0], va_column[2], above[1])
-    y = above[0] - 0.6
-    rect(top, MET3, s_column[0], s_column[3] - 0.01, s_column[2], y + 0.25)
-    via3(top, centre(s_column)[0], y)
-    rect(top, MET4, s_column[0], y, s_column[2], above[1])
-    pdin = rect(top, MET4, channel(0), above[0], s_column[2], above[1])
+        rect(top, MET3, column[0], column[3] - 0.01, column[2], cp_high)
+    rect(top, MET3, track_x("cp", 2) - WIRE / 2, cp_low, b_columns[-1][2], cp_high)
 
     # supplies: the row's and the reset switch's rails to met2 risers right of both
     risers = {"vss": corridor, "vdda": corridor + 1.0}
@@ -490,6 +595,8 @@ def build(with_ota=True):
             via1(top, x, centre(rail)[1])
             ys.append(centre(rail)[1])
         rect(top, MET2, x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+
+    draw_trim(top, wires["dummy"][0][1], risers["vss"])
 
     # gates, below the row
     gate_columns = {}
@@ -526,7 +633,7 @@ def build(with_ota=True):
         ("vrefp", MET3, cells["pre"]["y"]),
         ("vrefn", MET3, cells["dummy_pre"]["y"]),
         ("pdin", MET4, pdin),
-        ("va", MET3, (channel(0), above[0], channel(0) + 1.0, above[1])),
+        ("va", MET3, va),
         ("plate_a", MET4, wires["plate_a"][1][1]),
         ("plate_b", MET3, b_columns[0]),
         ("dummy", MET4, wires["dummy"][0][1]),
