@@ -42,7 +42,8 @@ xring18 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xring19 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xring20 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* reset switch, va to s
+* reset switch, va to s. The layout repeats its source and drain wiring, without devices,
+* across cp (plate_a for s, plate_b for va), so cp carries the same wiring capacitance as cf.
 * under 300 ohm at 0.9 V in every corner: 240 ohm slow and cold at 1.62 V, where the pmos carries most of it
 xresetn va rst pdin vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xresetp va rstb pdin vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9

@@ -6,6 +6,8 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "layout"))
 import core  # noqa: E402
 
+RINGLESS = ["ABBA", "BAAB", "BAAB", "ABBA"]
+
 
 def unit_centre(u):
     w, l = u["size"]
@@ -18,8 +20,13 @@ def centre_of(units):
             sum(y for _, y in centres) / len(centres))
 
 
+def active(units):
+    return [u for u in units if u["role"] in ("cp", "cf")]
+
+
 def centroid_errors(units):
     """Groups whose Cp and Cf centroids differ: the whole array, each row, each column."""
+    units = active(units)
     groups = {"array": units}
     for key in ("row", "col"):
         for value in sorted({u[key] for u in units}):
@@ -41,7 +48,7 @@ def exposed_edges(units):
     sites = {tuple(round(v, 6) for v in unit_centre(u)) for u in units}
     steps = [(core.PITCH, 0), (-core.PITCH, 0), (0, core.PITCH), (0, -core.PITCH)]
     count = {"cp": 0, "cf": 0}
-    for u in units:
+    for u in active(units):
         x, y = unit_centre(u)
         for dx, dy in steps:
             if (round(x + dx, 6), round(y + dy, 6)) not in sites:
@@ -51,15 +58,30 @@ def exposed_edges(units):
 
 def placement_errors(units):
     errors = centroid_errors(units)
+    sizes = {u["size"] for u in units}
+    if len(sizes) != 1:
+        errors.append(f"unit sizes {sorted(sizes)}")
     edges = exposed_edges(units)
-    if edges["cp"] != edges["cf"]:
+    if edges["cp"] or edges["cf"]:
         errors.append(f"exposed edges {edges}")
     return errors
 
 
-def test_drawn_array_has_eight_units_of_each():
+def shapes(wires):
+    """Each shape's layer, width and height, sorted, so that two roles' wiring compares as a
+    set of equal pieces wherever they lie."""
+    return sorted((layer, round(x1 - x0, 4), round(y1 - y0, 4))
+                  for layer, (x0, y0, x1, y1) in wires)
+
+
+def wiring_errors(units):
+    wires = core.array_wires(units)
+    return [] if shapes(wires["cp"]) == shapes(wires["cf"]) else ["cp and cf wiring differ"]
+
+
+def test_drawn_array_has_eight_units_of_each_and_a_ring():
     roles = [u["role"] for u in core.array_units()]
-    assert roles.count("cp") == 8 and roles.count("cf") == 8
+    assert roles.count("cp") == 8 and roles.count("cf") == 8 and roles.count("ring") == 20
 
 
 def test_units_are_on_the_grid():
@@ -72,17 +94,47 @@ def test_drawn_array_is_common_centroid():
     assert centroid_errors(core.array_units()) == []
 
 
-def test_drawn_array_exposes_equal_edges():
-    edges = exposed_edges(core.array_units())
-    assert edges["cp"] == edges["cf"] == 8
+def test_drawn_placement_passes():
+    assert placement_errors(core.array_units()) == []
+
+
+def test_drawn_units_face_units_on_every_side():
+    assert exposed_edges(core.array_units()) == {"cp": 0, "cf": 0}
+
+
+def test_drawn_roles_have_identical_wiring():
+    assert wiring_errors(core.array_units()) == []
+    wires = core.array_wires()
+    assert len(wires["cp"]) == len(wires["cf"]) > 0
+
+
+def test_ringless_placement_is_rejected():
+    units = core.array_units(RINGLESS)
+    assert any(error.startswith("exposed edges") for error in placement_errors(units))
+
+
+def test_mixed_size_placement_is_rejected():
+    units = core.array_units(sizes={"cf": (4.74, 4.74)})
+    assert any(error.startswith("unit sizes") for error in placement_errors(units))
+    assert wiring_errors(units)
+
+
+def test_ring_of_smaller_units_is_rejected():
+    units = core.array_units(sizes={"ring": (4.5, 4.5)})
+    assert placement_errors(units)
 
 
 @pytest.mark.parametrize("rows", [
-    ["AABB", "AABB", "BBAA", "BBAA"],
-    ["AABB", "AABB", "AABB", "AABB"],
+    ["RRRRRR", "RAABBR", "RAABBR", "RBBAAR", "RBBAAR", "RRRRRR"],
+    ["RRRRRR", "RAABBR", "RAABBR", "RAABBR", "RAABBR", "RRRRRR"],
 ])
 def test_split_placement_is_rejected(rows):
     assert placement_errors(core.array_units(rows))
+
+
+def test_mistyped_row_gives_unequal_wiring():
+    rows = ["RRRRRR", "RABBAR", "RBAABR", "RBAABR", "RABBBR", "RRRRRR"]
+    assert wiring_errors(core.array_units(rows))
 
 
 def test_plate_wires_are_equal():
@@ -102,3 +154,14 @@ def test_plate_wires_run_side_by_side():
         overlap = min(along[1], along[3]) - max(along[0], along[2])
         assert 0 < gap <= core.BUS_PITCH
         assert overlap > 0
+
+
+def test_only_the_array_holds_capacitor_units():
+    """The dummy's trim is wire: the core holds the 36 array units and the OTA's Cc, and no
+    other MIM."""
+    lib = core.build()
+    top = [cell for cell in lib.cells if cell.name == "core"][0]
+    flat = top.copy("flat", deep_copy=True)
+    flat.flatten()
+    capm = [p for p in flat.polygons if (p.layer, p.datatype) == core.dev.CAPM]
+    assert len(capm) == 37
