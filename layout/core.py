@@ -1,17 +1,17 @@
 #!/usr/bin/env python3
-"""Integrator core: Cp and Cf as one common-centroid MIM array, the packet switches with plate
-A's dummy, the reset and park switches, and the OTA of ota.py. Writes the GDS named on the
-command line, top cell core.
+"""Integrator core: Cp and Cf as one common-centroid MIM array in a ring of dummy units, the
+packet switches with plate A's dummy, the reset and park switches, and the OTA of ota.py.
+Writes the GDS named on the command line, top cell core.
 
-Each top plate's wire runs on met4 straight over its bottom plate's met3 wire (plate_a over
-plate_b, pdin over va), so the wiring adds to Cp and Cf alike and little to plate A's or
-the summing node's capacitance to anything else. Plate A's capacitance to the summing node
-counts as much as its capacitance to ground, because plate A swings by Vs whenever it
-leaves S.
+Cp and Cf are drawn from the same unit with the same wiring, since extracted wiring is a
+fixed capacitance at every corner while the MIM units move with the cap skew. Each top
+plate's wire runs on met4 over its bottom plate's met3 wire (plate_a over plate_b, pdin over
+va), and the reset switch's wiring across Cf is repeated, without devices, across Cp.
 
-A grounded met3 shield runs between the bottom plates and wires of Cp and those of Cf.
-Plate B sits on S during a down dump, so any plate_b to va capacitance acts as feedback
-capacitance for down packets alone.
+Plate A's capacitance to still nodes, the summing node among them, enters up packets alone,
+and the dummy cancels it only if its own load is the same kind of capacitance. Its trim is
+therefore wire. Plate B sits on S during a down dump, so vss lines keep every plate_b wire
+and plate away from va.
 """
 
 import math
@@ -151,8 +151,8 @@ def array_wires(units=None, rows=ROWS):
 
     A stub joins a unit's plates to its role's track at the unit's centre height. Every cp
     track runs from the top active row down into the cp spine, every cf track from the
-    bottom active row up into the cf spine, so the two roles' wiring is the same set of
-    shapes turned through 180 degrees.
+    bottom active row up into the cf spine. Each role has eight equal stubs, and its four
+    tracks and spine are the other role's turned through 180 degrees about the grid's centre.
     """
     units = units or array_units(rows)
     active = [u for u in units if u["role"] != "ring"]
@@ -219,13 +219,9 @@ def draw_array(lib, top, units):
     unit, _ = dev.mim_unit(*MIM, name="mim_unit", margin=0.14)
     lib.add(unit)
     for u in units:
-        if u["role"] == "ring":
-            top.add(gdstk.Reference(unit, (u["x"], u["y"])))
-    for u in units:
-        if u["role"] != "ring":
-            top.add(gdstk.Reference(unit, (u["x"], u["y"])))
-    for role in ("cp", "cf"):
-        for layer, box in array_wires(units)[role]:
+        top.add(gdstk.Reference(unit, (u["x"], u["y"])))
+    for wires in array_wires(units).values():
+        for layer, box in wires:
             rect(top, layer, *box)
     draw_shield(top, units)
     return spines()
@@ -301,7 +297,6 @@ def draw_shield(top, units):
             for layer in (MET3, MET4):
                 rect(top, layer, x0, yc - 0.5, x1, yc + 0.5)
             via_stack(top, end, yc, MET2, MET4)
-    return (left, bottom)
 
 
 def x_column():

@@ -24,8 +24,7 @@ layout/core.py now draws the array as a 6 x 6 grid: the 4 x 4 common-centroid pa
 ABBA, BAAB, BAAB, ABBA) inside a ring of 20 dummy units whose plates are both on vss. Every
 unit is 4.85 um square. Each Cp unit joins a track in the gap on its right and each Cf unit
 a track in the gap on its left, so each role has four full-height tracks of two units each,
-with the same stubs and a spine of the same length, and Cf's wiring is Cp's turned through
-180 degrees. The reset switch's source and drain wiring is repeated, without its devices,
+with eight equal stubs, and Cf's tracks and spine are Cp's turned through 180 degrees. The reset switch's source and drain wiring is repeated, without its devices,
 across Cp at the turned position (layout-reset-copy-load.rst). The dummy's trim is a longer
 met4 wire ending in a met4 plate over a vss met3 plate, sized so that the dummy's extracted
 load to still nodes (42.76 fF) matches plate A's (42.69 fF).
