@@ -23,14 +23,14 @@ xcolumn vdda vddd 0 clk_src pd_src pdin va clk pd up dn rst dump_up dump_dn colu
 * replica of the cf units, for their value at this corner; the post script adds the
 * extracted wiring between pdin and va, and checks that the units match the core's
 vcf_test cf_test 0 pwl(0 0 100n 0 600n 1)
-xcf1 cf_test 0 sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
-xcf2 cf_test 0 sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
-xcf3 cf_test 0 sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
-xcf4 cf_test 0 sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
-xcf5 cf_test 0 sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
-xcf6 cf_test 0 sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
-xcf7 cf_test 0 sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
-xcf8 cf_test 0 sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
+xcf1 cf_test 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf2 cf_test 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf3 cf_test 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf4 cf_test 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf5 cf_test 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf6 cf_test 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf7 cf_test 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf8 cf_test 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 .control
 set num_threads=1
