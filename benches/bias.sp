@@ -3,6 +3,8 @@ mimtally bias: reference diode, power-down and wake-up
 .include ../cells/bias.spice
 
 .param tpd = 2u
+* the macro's reference current, 2 uA, 10% either way
+.param iref=2u
 
 vdda vdda 0 {vdd}
 vss vss 0 0
@@ -10,7 +12,7 @@ vpd pd 0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0)
 
 * sensor reference mirror on its own supply
 vsen vsen 0 1.8
-isen nsen 0 2u
+isen nsen 0 {iref}
 xsen1 nsen nsen vsen vsen sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsen2 irefm nsen vsen vsen sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 viref irefm iref 0

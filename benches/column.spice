@@ -4,6 +4,9 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/afe.spice
 
+* the macro's reference current, 2 uA, 10% either way; a row's at = {iref = [...]} overrides it
+.param iref=2u
+
 .subckt column vdda vddd vss clk_src pd_src pdin va clk pd up_logic dn_logic rst_logic dump_up_logic dump_dn_logic
 
 * references: ideal sources through 1 kohm with 10 pF, like a shared reference buffer
@@ -17,9 +20,9 @@ vrefn_source vrefn_s vss 0.6
 rrefn vrefn_s vrefn 1k
 crefn vrefn vss 10p
 
-* reference current: 2 uA from a kit pmos mirror on its own supply
+* reference current from a kit pmos mirror on its own supply
 vmirror vmirror vss 1.8
-ireference mirror_gate vss 2u
+ireference mirror_gate vss {iref}
 xmirror_in mirror_gate mirror_gate vmirror vmirror sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmirror_out mirror_out mirror_gate vmirror vmirror sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

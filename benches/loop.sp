@@ -5,6 +5,8 @@ mimtally loop: phase margin of the integrator loop with its real loads, opened a
 .include ../cells/comparator.spice
 
 .param inject_v=1 inject_i=0 cp_on=0 reset_on=0
+* the macro's reference current, 2 uA, 10% either way
+.param iref=2u
 
 vdda vdda 0 {vdd}
 
@@ -19,9 +21,9 @@ vrefn_source vrefn_s 0 0.6
 rrefn vrefn_s vrefn 1k
 crefn vrefn 0 10p
 
-* 2 uA from a kit pmos mirror into the bias cell
+* iref from a kit pmos mirror into the bias cell
 vmirror vmirror 0 1.8
-ireference mirror_gate 0 2u
+ireference mirror_gate 0 {iref}
 xmirror_in mirror_gate mirror_gate vmirror vmirror sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmirror_out iref mirror_gate vmirror vmirror sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbias vdda 0 iref 0 nbias bias

@@ -17,8 +17,10 @@ vrefn_source vrefn_s 0 0.6
 rrefn vrefn_s vrefn 1k
 crefn vrefn 0 10p
 
+* the macro's reference current, 2 uA, 10% either way
+.param iref=2u
 vmirror vmirror 0 1.8
-ireference mirror_gate 0 2u
+ireference mirror_gate 0 {iref}
 xmirror_in mirror_gate mirror_gate vmirror vmirror sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmirror_out iref mirror_gate vmirror vmirror sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbias vdda 0 iref 0 nbias bias

@@ -4,9 +4,12 @@ ota: gain, offset, loop gain, supply and power-down current
 * the offset is tens of uV at 0.9 V, below the default reltol of 1e-3
 .options reltol=1e-5
 
+* the macro's reference current, 2 uA, 10% either way
+.param iref=2u
+
 * every instance has its own nbias, made as the bias block will make it
 .subckt nbias_gen vdda vss nbias pd pdb
-iref pref vss 2u
+ireference pref vss {iref}
 xmp1 pref pref vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp2 nbias pref vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
