@@ -22,7 +22,7 @@ vmid vmid 0 0.9
 von pdon 0 0
 voff pdoff 0 {vdd}
 
-* dc gain at out = 0.9, 0.4 and 1.4 V
+* dc gain at out = 0.9, 0.45 and 1.35 V, the middle and the ends of va's swing
 * the inductor closes the loop at dc only, so inn sits near vmid and out at vmid minus the shift
 xb1 vdda 0 nb1 pdon pdoff nbias_gen
 xg1 vdda 0 vmid g1n g1o nb1 pdon ota
@@ -34,13 +34,13 @@ xb2 vdda 0 nb2 pdon pdoff nbias_gen
 xg2 vdda 0 vmid g2n g2o nb2 pdon ota
 lg2 g2o g2f 1e9
 cg2 g2f 0 1
-vg2 g2n g2f dc 0.5 ac 1
+vg2 g2n g2f dc 0.45 ac 1
 cg2l g2o 0 290f
 xb3 vdda 0 nb3 pdon pdoff nbias_gen
 xg3 vdda 0 vmid g3n g3o nb3 pdon ota
 lg3 g3o g3f 1e9
 cg3 g3f 0 1
-vg3 g3n g3f dc -0.5 ac 1
+vg3 g3n g3f dc -0.45 ac 1
 cg3l g3o 0 290f
 
 * systematic offset, unity feedback
@@ -94,9 +94,11 @@ ac dec 10 0.1 10
 let g1 = db(v(g1o)/v(g1n))
 let g2 = db(v(g2o)/v(g2n))
 let g3 = db(v(g3o)/v(g3n))
-meas ac ota_gain_db find g1 at=1
+meas ac ota_gain_mid_db find g1 at=1
 meas ac ota_gain_lo_db find g2 at=1
 meas ac ota_gain_hi_db find g3 at=1
+let ota_gain_db = min(min(ota_gain_mid_db, ota_gain_lo_db), ota_gain_hi_db)
+echo "ota_gain_db = $&ota_gain_db"
 
 * input capacitance at inn, open loop
 ac lin 1 1meg 1meg
