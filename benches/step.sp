@@ -55,6 +55,7 @@ save clk_src va_up va_dn xup.vmid xup.vrefp xdn.vmid xdn.vrefp ready_up ready_dn
 + count_dn0 count_dn1 count_dn2 count_dn3 count_dn4 count_dn5 count_dn6 count_dn7 count_dn8 count_dn9
 + clk_up xup.xafe.strobe xup.xafe.p_as xup.xafe.xcore.as_b
 + clk_dn xdn.xafe.strobe xdn.xafe.p_bs xdn.xafe.xcore.bs_b
++ pdin_up pdin_dn vdda
 * 2 ns output grid for the clock samples; the time step itself is limited to 10 ns
 tran 2n 5.6u 0 10n
 rusage time
@@ -103,6 +104,14 @@ echo "window_margin_ns = $&window_margin_ns"
 
 let vs_up = v(xup.vrefp) - v(xup.vmid)
 let vs_dn = v(xdn.vrefp) - v(xdn.vmid)
+
+* s against vmid on the simulator's own time points, beside the gates of the dump switch that
+* joins the packet to s, for the residual on s when that switch opens
+let s_up = v(pdin_up) - v(xup.vmid)
+let s_dn = v(pdin_dn) - v(xdn.vmid)
+wrdata settle_up.dat clk_src ready_up vdda xup.xafe.p_as xup.xafe.xcore.as_b s_up vs_up
+wrdata settle_dn.dat clk_src ready_dn vdda xdn.xafe.p_bs xdn.xafe.xcore.bs_b s_dn vs_dn
+
 linearize clk_src va_up xup.vmid vs_up ready_up count_up0 count_up1 count_up2 count_up3 count_up4 count_up5 count_up6 count_up7 count_up8 count_up9
 wrdata step_up.dat clk_src va_up xup.vmid vs_up ready_up count_up0 count_up1 count_up2 count_up3 count_up4 count_up5 count_up6 count_up7 count_up8 count_up9
 setplot tran1
