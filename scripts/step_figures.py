@@ -136,6 +136,8 @@ def main(run_dir):
     print(f"disc_up_pct = {100 * abs(up):.4f}")
     print(f"disc_dn_pct = {100 * abs(down):.4f}")
     print(f"disc_pct = {worst_disc(up, down):.4f}")
+    print(f"disc_up_signed_pct = {100 * up:.4f}")
+    print(f"disc_dn_signed_pct = {100 * down:.4f}")
     print(f"disc_signed_pct = {worse_signed(up, down):.4f}")
     print(f"settle_up_pct = {100 * settle_up:.6f}")
     print(f"settle_dn_pct = {100 * settle_down:.6f}")

@@ -216,7 +216,9 @@ def test_main_prints_signed_and_settling_figures(tmp_path, capsys):
     printed = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in printed.strip().splitlines())
     assert float(figures["disc_pct"]) == pytest.approx(1.5)
-    # the down packet 1.5% short: x rises 1.5% less across the step
+    # the up packet 1% large and the down packet 1.5% short: x rises less across both steps
+    assert float(figures["disc_up_signed_pct"]) == pytest.approx(-1.0)
+    assert float(figures["disc_dn_signed_pct"]) == pytest.approx(-1.5)
     assert float(figures["disc_signed_pct"]) == pytest.approx(-1.5)
     assert float(figures["settle_up_pct"]) > 0 > float(figures["settle_dn_pct"])
     assert float(figures["settle_pct"]) == pytest.approx(-float(figures["settle_dn_pct"]))
