@@ -1,4 +1,4 @@
-mimtally step: packet discontinuity at one up step and one down step
+mimtally step: packet discontinuity and settling at one up step and one down step
 .include column.spice
 * the KLU sparse solver: run side by side at tt, the step bench took 48 s of CPU with it and
 * 65 s with the default solver, its figures within 0.003 % of a packet and 0.01 ns
@@ -17,7 +17,8 @@ vpd pd_src 0 pwl(0 0 5n 0 6n {vddd} 0.1u {vddd} 0.101u 0)
 * up instance: 60 nA out of s from ready on, 0.22 to 0.32 packet a clock over the corners.
 * A further 60 fC (half a packet) before the first sample brings the residue near the threshold,
 * so that the step comes at the second to fourth clock whatever the first residue, with a
-* clock of constant current on both sides
+* clock of constant current on both sides. The current is constant before the first sample
+* instant, from which the settling residual is read, so s holds one tracking error throughout.
 vsense_up pdin_up photodiode_up 0
 iphoto_up photodiode_up 0 pwl(0 0 2.06u 0 2.07u 310n 2.3u 310n 2.31u 60n)
 xphoto_up 0 photodiode_up sky130_fd_pr__diode_pw2nd_05v5 area=527 perim=92
