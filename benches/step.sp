@@ -1,4 +1,4 @@
-mimtally step: packet discontinuity at one up step and one down step
+mimtally step: packet discontinuity and settling at one up step and one down step
 .include column.spice
 * the KLU sparse solver: run side by side at tt, the step bench took 48 s of CPU with it and
 * 65 s with the default solver, its figures within 0.003 % of a packet and 0.01 ns
@@ -17,7 +17,8 @@ vpd pd_src 0 pwl(0 0 5n 0 6n {vddd} 0.1u {vddd} 0.101u 0)
 * up instance: 60 nA out of s from ready on, 0.22 to 0.32 packet a clock over the corners.
 * A further 60 fC (half a packet) before the first sample brings the residue near the threshold,
 * so that the step comes at the second to fourth clock whatever the first residue, with a
-* clock of constant current on both sides
+* clock of constant current on both sides. The current is constant before the first sample
+* instant, from which the settling residual is read, so s holds one tracking error throughout.
 vsense_up pdin_up photodiode_up 0
 iphoto_up photodiode_up 0 pwl(0 0 2.06u 0 2.07u 310n 2.3u 310n 2.31u 60n)
 xphoto_up 0 photodiode_up sky130_fd_pr__diode_pw2nd_05v5 area=527 perim=92
@@ -55,6 +56,7 @@ save clk_src va_up va_dn xup.vmid xup.vrefp xdn.vmid xdn.vrefp ready_up ready_dn
 + count_dn0 count_dn1 count_dn2 count_dn3 count_dn4 count_dn5 count_dn6 count_dn7 count_dn8 count_dn9
 + clk_up xup.xafe.strobe xup.xafe.p_as xup.xafe.xcore.as_b
 + clk_dn xdn.xafe.strobe xdn.xafe.p_bs xdn.xafe.xcore.bs_b
++ pdin_up pdin_dn vdda
 * 2 ns output grid for the clock samples; the time step itself is limited to 10 ns
 tran 2n 5.6u 0 10n
 rusage time
@@ -103,6 +105,14 @@ echo "window_margin_ns = $&window_margin_ns"
 
 let vs_up = v(xup.vrefp) - v(xup.vmid)
 let vs_dn = v(xdn.vrefp) - v(xdn.vmid)
+
+* s against vmid on the simulator's own time points, beside the gates of the dump switch that
+* joins the packet to s, for the residual on s when that switch opens
+let s_up = v(pdin_up) - v(xup.vmid)
+let s_dn = v(pdin_dn) - v(xdn.vmid)
+wrdata settle_up.dat clk_src ready_up vdda xup.xafe.p_as xup.xafe.xcore.as_b s_up vs_up
+wrdata settle_dn.dat clk_src ready_dn vdda xdn.xafe.p_bs xdn.xafe.xcore.bs_b s_dn vs_dn
+
 linearize clk_src va_up xup.vmid vs_up ready_up count_up0 count_up1 count_up2 count_up3 count_up4 count_up5 count_up6 count_up7 count_up8 count_up9
 wrdata step_up.dat clk_src va_up xup.vmid vs_up ready_up count_up0 count_up1 count_up2 count_up3 count_up4 count_up5 count_up6 count_up7 count_up8 count_up9
 setplot tran1
