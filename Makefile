@@ -84,7 +84,8 @@ model-params: rtl layout
 model-records:
 	$(PYTHON) scripts/model_records.py model/params doc
 
-# each block's shortest bench at the crossings of the ranges, outside CI
+# each block's shortest bench at the crossings of the ranges, outside CI, and the step bench
+# at tt beside them for the capacitor skew
 CROSSINGS := ss_cold_low_rc ss_hot_low_rc ff_hot_low_vdd ff_cold ff_hot_high_rc tt_high_rc tt_low_rc
 crossings: rtl layout
 	mkdir -p $(BUILD)/crossings
@@ -92,7 +93,10 @@ crossings: rtl layout
 	    $(SIGNOFF) sim crossings/crossings.toml ota loop comparator phases bias step \
 	        --corner $$crossing --samples 0 -j 1 --out $(BUILD)/crossings/$$crossing \
 	        > $(BUILD)/crossings/$$crossing.log 2>&1 & \
-	done; wait
+	done; \
+	$(SIGNOFF) sim crossings/crossings.toml step --corner tt --samples 0 -j 1 --out $(BUILD)/crossings/tt \
+	    > $(BUILD)/crossings/tt.log 2>&1 & \
+	wait
 	$(PYTHON) scripts/crossings_table.py $(BUILD)/crossings doc/crossings.rst
 
 tables:

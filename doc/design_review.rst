@@ -195,7 +195,8 @@ Findings on stage 1 and on the plan for stages 2 and 3
    * - 18
      - model_count as a clock-by-clock figure is near chance.
      - serious
-     - residue_err_pct on x = m + lambda, count_diff at the end of the ramp, and
+     - residue_err_pct on x = m + lambda, count_diff at the end of the ramp (since stage 4
+       at every clock, finding 25), and
        count_clocks_differ printed beside them. Thresholds come from a bisection to 0.1 mV
        of va at the strobe instant, with va still and with va rising at the ramp's end slope.
      - model bench, model_count at every corner (count_clocks_differ printed).
@@ -220,6 +221,8 @@ Findings on stage 1 and on the plan for stages 2 and 3
        to the .noise band less the junction's shot noise there, and the dark current's
        shot noise over the record.
      - model bench, dr_db at every corner (dynamic_range stretch row); doc/model_records.rst.
+       Since stage 4 the floor is read from two-sample readings of the model's records
+       (finding 27).
    * - 22
      - Signoff cannot see the common centroid.
      - minor
@@ -241,6 +244,202 @@ Findings on stage 1 and on the plan for stages 2 and 3
      - the README's table of bench times. The step bench on the extracted core takes about
        110 s of CPU and the ramp about 230 s, both over their budgets.
 
+Findings on stages 2 and 3 and on the plan for stages 4 to 7
+------------------------------------------------------------
+
+Figures in this table come from ``signoff sim`` runs of one bench at one corner made while
+the repairs were built (extracted core wherever a bench holds it, the OTA's schematic in the
+ota bench), unless the clean-clone CI run that the README names is cited.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The model rows could not fail on a wrong decision: with the up threshold moved by
+       +60 mV, residue_err_pct read 0.055% and count_diff 0 while the counts differed at 15
+       of 101 clocks.
+     - serious
+     - Counts are compared at every clock. A clock is excused only where the transistors'
+       va at the model's decision instant lay within 2 mV of the measured threshold
+       (count_clocks_marginal printed). lambda is compared where the counts agree, x at an
+       excused clock (doc/failures/model-count-last-clock.rst).
+     - model bench, model_count and model_residue at every corner. scripts/model_moves.py
+       on the tt and ff_hot records: +60 mV on the up threshold gives count_diff 14 and
+       16, 20 mV either way on either threshold and a decision instant moved by a quarter
+       clock each give 1 to 7. Pytest cases on synthetic columns with the same moves.
+   * - 26
+     - The model bench's measurements had no tests: r_dn with its sign swapped, the decision
+       delay reversed, residue_err_pct halved and the dark shot noise doubled each passed
+       all 105 tests.
+     - serious
+     - Known-answer tests on a synthetic charge record (set g, unequal r_up and r_dn, lag
+       and carry), a threshold log with set thresholds, a low-band spectrum, a comparison
+       with one known error and the printed figures of synthetic benches; a missing or
+       garbled input fails.
+     - pytest. Each of the four changes, applied to a scratch copy and never committed,
+       failed tests: the swapped r_dn six, the reversed delay two, the halved figure eight,
+       the doubled dark shot noise three.
+   * - 27
+     - dr_db came from a formula on one sample, while a reading is the difference of two:
+       110.91 dB at tt, where 2000 two-sample dark readings give 1618 e-.
+     - serious
+     - q_read is the rms of 2000 seeded dark readings of the model's own noisy record over
+       the full-scale record, with qn and the noise below its band on each sample, the dark
+       current's shot noise and the kT/C of each packet moved; q_read_e is printed and
+       dr_db = 20 log10(511 Vs r_up/(g q_read)) (doc/failures/model-dr-one-sample.rst).
+     - model bench, dr_db at every corner (dynamic_range stretch row, unmet at every
+       corner, in signoff/pending); doc/model_records.rst.
+   * - 28
+     - Cp/Cf was balanced against wiring that the extraction fixes, so only at the nominal
+       MIM skew: disc 0.076% at tt but 0.681% at tt with low R and C.
+     - serious
+     - Cp and Cf are identical 4.85 um units in a ring of 20 dummies, each role on four
+       tracks with equal stubs and spine, Cf's turned 180 degrees from Cp's. The reset
+       switch's wiring is repeated across Cp without its devices, since a device copy would
+       put about 100 fF more on S in every up dump (doc/failures/layout-reset-copy-load.rst).
+       The plate-A dummy is trimmed with wire (42.76 fF against plate A's 42.69 fF).
+       Extracted pdin-va is 47.04 fF against plate_a-plate_b 46.30 fF.
+     - step bench on the extracted core: disc 0.066% at tt, 0.056% with low and 0.073% with
+       high R and C (doc/crossings.rst); disc and disc_core at every corner;
+       tests/python/test_layout.py, in which a ringless, a mixed-size and a mistyped
+       placement must fail.
+   * - 29
+     - 25 samples cover only about 2 sigma of the OTA offset's share of disc, and the
+       cap-low corner never ran under mismatch.
+     - serious
+     - The step bench prints the signed discontinuity of the worse instance and of each
+       instance. The worse instance's sign flips from sample to sample (five samples at
+       ff_hot on the earlier core: mean -0.38%, sigma 0.64%, against 0.10 and 0.40% for the
+       up step and -0.56 and 0.31% for the down step alone), which inflates its sigma, so
+       each direction has a row of its own, held at mean plus and minus 3 sigma.
+     - rows disc_3sigma, disc_up_3sigma and disc_dn_3sigma, 25 samples at ss_cold, ss_hot
+       and ff_hot.
+   * - 30
+     - Every bias current follows iref, so about -5% of iref failed loop_bw.
+     - serious
+     - The decks take {iref}, 2 uA unless a row sets another value; iref 2 uA plus or minus
+       10% is stated in the datasheet. pm, pm_reset, disc and the settling residual
+       (finding 42) are judged at 1.8 and 2.2 uA.
+     - rows pm_iref, pm_reset_iref, disc_iref and settle_iref at every corner. At the
+       crossing ss_hot_low_rc pm_reset reads 44.81 deg at 1.8 uA on the earlier core
+       (doc/failures/iref-reset-margin.rst), listed in signoff/pending.
+   * - 31
+     - ota_gain was judged at va = 0.9 V alone; the gain falls at the top of the swing.
+     - minor
+     - The ota bench judges the least of its gains at 0.45, 0.9 and 1.35 V. At 1.62 V the
+       output device has 0.27 V across it at 1.35 V, so the row is missed at ss_cold,
+       ss_hot and ff_hot (78.9, 69.5 and 79.7 dB). Three changes of the output device were
+       run and none kept (doc/failures/ota-gain-swing.rst).
+     - ota bench, row ota_gain, every corner; listed in signoff/pending with its best
+       figures.
+   * - 32
+     - The flow timed ss_100C_1v60 alone as its slow corner; ss_n40C_1v60 gives 1.692 ns
+       of setup slack against 2.192 ns. Slew and capacitance violations were printed apart.
+     - minor
+     - flow/config.mk names the timed corners (slow, slow_cold, fast); slack_slow_ns is the
+       worst setup or hold slack of both slow corners, and violations counts slew and
+       capacitance violations at every timed corner with routing and antennas
+       (scripts/flow_figures.py).
+     - flow bench, rows flow_slack_slow and flow_violations; tests/python/
+       test_flow_figures.py.
+   * - 33
+     - The reset test skipped the first 500 ns, where all 15 outputs were unknown with pd
+       high from time zero.
+     - minor
+     - pd rises 1 ns after time zero, as at power-up, and the outputs are checked every
+       5 ns from then on. A controller without the asynchronous reset on pd gives
+       unknown = 15.
+     - logic bench, row logic_reset.
+   * - 34
+     - The packet switches' comments claimed near 0.1% and cancelling charges; an up dump
+       opens two switches on S and a down dump one.
+     - minor
+     - The comments give 0.29 fC and 0.82 fC (0.24 and 0.68% of a packet) and the two
+       against one. On the redrawn core r_up - r_dn is +0.056% at tt, against +0.131%
+       before.
+     - model bench (r_up, r_dn printed); step bench, disc_up and disc_dn.
+   * - 35
+     - The noise row leaves out the packets' kT/C.
+     - minor
+     - The model carries sqrt(2 k T Cp) for each packet moved; the datasheet says that the
+       noise row leaves it out.
+     - model bench (q_ktc_packet_e printed) and its tests; datasheet.
+   * - 36
+     - There is no power-on reset.
+     - minor
+     - The datasheet requires pd high while the supplies come up.
+     - datasheet; logic bench, reset test from pd's rise.
+   * - 37
+     - beta, window_open_s and the threshold deck's slope were typed, and a negative
+       low-band noise was clamped to zero.
+     - minor
+     - beta is measured by an AC run with plate A on S, the window opening from the dump
+       switches' gates in the charge run and the slope from the corner's own g. The clock's
+       period, high half and sample instant are marked as typed in the parameter file. A
+       negative low-band remainder is printed with its reason
+       (doc/failures/model-typed-values.rst).
+     - model bench; model/params.
+   * - 38 to 41, 43, 47
+     - The residue ADC's DAC mismatch, its timing against the precharge, gapless readings,
+       the hold's lag, its comparator noise and its track corner.
+     - serious and minor
+     - In the plan's Residue ADC section.
+     - the residue ADC stage (radc bench, logic bench, the ramp read digitally, the noise
+       bench at the hold); not built yet.
+   * - 42
+     - iref at 1.8 uA scales loop_bw to about 6.7 MHz at ss_hot and ff_hot.
+     - serious
+     - The settling that 7 MHz stands for is judged at 1.8 and 2.2 uA: the step bench prints
+       settle_pct, the deviation of S from vmid 2 ns before the dump switch opens, less its
+       value at the next sample instant, in % of Vs (a packet), the worse of up and down.
+       loop_bw keeps its row at 2 uA.
+     - rows settle and settle_iref at every corner: at most 0.011% over 1.8 to 2.2 uA on
+       the earlier core.
+   * - 44
+     - The 3 sigma basis left out the MIM ratio's own mismatch.
+     - minor
+     - The kit's mismatch model draws each MIM unit in every sample, so the 3 sigma rows
+       hold the ratio's spread with the OTA's.
+     - rows disc_3sigma, disc_up_3sigma and disc_dn_3sigma.
+   * - 45
+     - No circuit opens a hold 5 ns before the falling edge.
+     - minor
+     - In the plan: the hold opens on the falling edge and the strobe falls at least 5 ns
+       later.
+     - the stage that draws the phase generator (a margin figure of the phases bench); not
+       built yet.
+   * - 46
+     - The ramp counts up only, so a moved down threshold or r_dn gives count_diff 0.
+     - minor
+     - A 20-clock record at -60 nA (benches/model/fall.sp) runs beside the ramp, and both
+       model figures cover both records.
+     - model bench; 20 mV on the down threshold gives count_diff 1 to 3 at tt and ff_hot,
+       and r_dn moved by 1% gives residue_err_pct near 4%.
+
+Changes found in stage 4
+------------------------
+
+Reset switch copy
+  The plan asked for an off copy of the reset switch across Cp. Its junctions and overlaps
+  would load plate A and the dummy with about 100 fF more on S in every up dump, which took
+  loop_bw at ff_hot to 7.006 MHz. Only the switch's wiring is repeated (finding 28).
+
+Signed discontinuity
+  The worse instance's signed discontinuity changes sign between samples, so its standard
+  deviation overstates the spread of either direction. Each direction has its own 3 sigma
+  row beside the one on the worse instance (finding 29).
+
+Reference current default
+  Each deck that sets the reference current declares iref = 2 uA. signoff writes a row's
+  value after the deck, so it overrides the default; a command bench includes only the
+  corner's header, so the model bench's decks keep 2 uA.
+
 Changes found in stage 3
 ------------------------
 
@@ -260,10 +459,10 @@ Decision instant
   that the two give (negative).
 
 Feedback factor
-  The model's static loop error 1/(1 + a·beta) takes a from the ota bench and beta as the
-  plan's 0.26. The charge deck's ratios already hold the error and the bench divides it out
-  before the model puts it back, so beta moves r_up and r_dn by about 1e-4 and the model's
-  figures not at all.
+  The model's static loop error 1/(1 + a·beta) takes a from the ota bench. beta was the
+  plan's 0.26 until stage 4, and is now measured at the corner (finding 37). The charge
+  deck's ratios already hold the error and the bench divides it out before the model puts it
+  back, so beta moves r_up and r_dn by about 1e-4 and the model's figures not at all.
 
 Changes found in stage 2
 ------------------------

@@ -3,6 +3,12 @@ import sys
 import tomllib
 from pathlib import Path
 
+# the packet ratio must hold at every capacitor skew: disc with low and with high resistors
+# and capacitors within this many points of the typical corner's
+SKEW_REFERENCE = "tt"
+SKEW_CROSSINGS = ("tt_low_rc", "tt_high_rc")
+SKEW_POINTS = 0.3
+
 CROSSINGS = {
     "ss_cold_low_rc": "ss, 1.62 V, -40 C, res and cap low",
     "ss_hot_low_rc": "ss, 1.62 V, 125 C, res and cap low",
@@ -41,6 +47,30 @@ def read_table(path):
     return rows
 
 
+def disc_at(folder, corner):
+    """The step bench's disc at one corner of the crossings run, in % of a packet."""
+    table = Path(folder) / corner / "spec" / "table.md"
+    if not table.exists():
+        raise FileNotFoundError(f"{table}: the step bench did not run at {corner}")
+    found = [row for row in read_table(table)
+             if row["Row"].startswith("Packet discontinuity of m+lambda")]
+    if len(found) != 1:
+        raise ValueError(f"{table}: {len(found)} disc rows, one expected")
+    return float(found[0]["Worst"])
+
+
+def skew_lines(folder):
+    """disc with the capacitors low and high against the typical corner, in points."""
+    typical = disc_at(folder, SKEW_REFERENCE)
+    lines = [f"   tt, {typical:.4f}, , "]
+    for crossing in SKEW_CROSSINGS:
+        value = disc_at(folder, crossing)
+        difference = value - typical
+        verdict = "within" if abs(difference) <= SKEW_POINTS else "outside"
+        lines.append(f"   {crossing}, {value:.4f}, {difference:+.4f}, {verdict} {SKEW_POINTS}")
+    return lines
+
+
 def main(folder, output, config="crossings/crossings.toml"):
     names = spec_rows(config)
     lines = []
@@ -72,7 +102,19 @@ the tables of ``make crossings``; edit the script, not the file.
 .. csv-table::
    :header: bench, row, crossing, value (limit), status
 
-""" + "\n".join(lines) + "\n"
+""" + "\n".join(lines) + f"""
+
+Capacitor skew
+--------------
+
+The packet ratio must hold at every capacitor skew. The step bench ran at tt in the same
+``make crossings`` run, beside the two crossings that move only the resistors and
+capacitors, and disc must stay within {SKEW_POINTS} points of its value at tt.
+
+.. csv-table::
+   :header: corner, disc (%), difference (points), status
+
+""" + "\n".join(skew_lines(folder)) + "\n"
     Path(output).write_text(text)
 
 

@@ -170,10 +170,10 @@ alone from them: linearity over a ramp to +511 and the dynamic range
 rtl/controller.sv is checked by tests/rtl/controller_bench.sv, a self-checking bench around
 its own reference model: 7035 clocks of fixed-seed random up and dn with directed runs to both
 saturations, pd in the middle of a count and in reset, both comparators high, 168894 checks
-(failures = 0). tests/rtl/reset_test.sv checks the 15 output bits every 5 ns from the first
-falling edge while pd is high through eight clocks after ready (unknown = 0); with pd high at
-time zero Icarus leaves the outputs unknown until that first edge, which the test does not
-count. Both run in scripts/logic_bench.sh (`make logic`). scripts/flow_bench.sh (`make flow`)
+(failures = 0). tests/rtl/reset_test.sv raises pd 1 ns after time zero, as at power-up, and
+checks the 15 output bits every 5 ns from then on, through three falling edges with pd high,
+the four reset edges and eight clocks after ready (unknown = 0). The controller's reset holds
+from pd's rise; a controller without it gives unknown = 15. Both run in scripts/logic_bench.sh (`make logic`). scripts/flow_bench.sh (`make flow`)
 runs the kit's stock OpenROAD flow on it for sky130hd (flow/config.mk, flow/controller.sdc):
 180 cells on a 47.6 um square die, routed with no DRC or antenna violation, and timed one
 corner at a time in OpenSTA on the final result with a 5% derate, with setup and hold slack
@@ -185,23 +185,27 @@ of 2.192 and 0.749 ns at the slow corner and 4.051 and 0.235 ns at the fast one.
 ![core layout](doc/core_layout.png)
 
 layout/core.py draws the core with gdstk (`make layout` writes build/gds/core.gds): Cp and
-Cf as one 4 x 4 common-centroid array of MIM units (rows ABBA, BAAB, BAAB, ABBA, A for Cp),
-the packet switches and plate A's dummy in a row below it, the reset switch to the right of
-the array, and the OTA of layout/ota.py to the right. The plot is made by `make layout-plot`
-from that GDS. The core measures 157.8 x 57.6 um, 9088 um2.
+Cf as one common-centroid array of identical MIM units (rows ABBA, BAAB, BAAB, ABBA, A for
+Cp) inside a ring of 20 dummy units, the packet switches and plate A's dummy in a row below
+it, the reset switch to the right of the array, and the OTA of layout/ota.py to the right.
+The plot is made by `make layout-plot` from that GDS. The core measures 183.8 x 82.5 um,
+15165 um2 (signoff's core.area_um2).
 
 | Part | As drawn |
 |---|---|
-| Cp | eight 4.85 um units, plate A on the top plates (met4), plate B on the bottom plates (met3) |
-| Cf | eight 4.74 um units on the same centres, S on the top plates, va on the bottom plates; the smaller unit balances the extracted wiring between S and va (42 fF) against that between the plates of Cp (24 fF) |
-| shield | grounded met3 between the bottom plates and wires of Cp and those of Cf |
-| dummy | plate A's wire and switch load repeated, with a 2.05 um MIM to vss that matches plate A's extracted capacitance to still nodes |
+| Cp | eight 4.85 um units, plate A on the top plates (met4), plate B on the bottom plates (met3), on four full-height tracks with equal stubs and a spine |
+| Cf | eight units of the same size on the same kind of tracks, turned 180 degrees about the array's centre, S on the top plates, va on the bottom plates |
+| ring | 20 units of the same size around the array, both plates on vss, so that no Cp or Cf unit sits at an edge |
+| reset switch copy | the reset switch's source and drain wiring repeated across Cp without its devices, so Cp carries the same plate-to-plate wiring as Cf (extracted pdin-va 47.04 fF, plate_a-plate_b 46.30 fF) |
+| shield | vss met3 lines between every track and the other role's units, and between rows |
+| dummy | plate A's wire and switch load repeated, trimmed with wire to 42.76 fF to still nodes against plate A's 42.69 fF, never with a MIM, so that it follows plate A at every capacitor skew |
 | OTA | input pair as eight two-finger units ABBAABBA with end dummies, load mirror interdigitated with dummies, Cc (1.15 pF) and Rz beside the second stage |
 
 Every port is labelled on metal in the top cell, and so are the nets that benches probe
 (plate_a, plate_b, dummy, as_b, bs_b). tests/python/test_layout.py checks the placement that
-no sign-off check sees: equal centroids and exposed edges of the Cp and Cf units, and equal
-lengths of plate A's wire and the dummy's.
+no sign-off check sees: identical units, the ring, equal centroids, exposed edges and wiring
+of the Cp and Cf units, and equal loads of plate A's wire and the dummy's. A ringless, a
+mixed-size and a mistyped placement are kept as cases that must fail.
 
 ## Use
 
