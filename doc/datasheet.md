@@ -72,7 +72,7 @@ hold vddd equal to vdda at every corner, and other combinations are not simulate
 | vss | ground | | analog and digital ground | 0 V |
 | clk | input | vddd | clock, phases and controller | 2 MHz square wave through sky130_fd_sc_hd__buf_2, 1 ns source edges |
 | pd | input | vddd | power-down, active high | through sky130_fd_sc_hd__buf_2 |
-| iref | input | vdda | bias reference current, sunk by the macro | 2 uA from a kit pfet_01v8 mirror (W 4 um, L 2 um) on its own 1.8 V supply |
+| iref | input | vdda | bias reference current, sunk by the macro, 2 uA ± 10% | 2 uA from a kit pfet_01v8 mirror (W 4 um, L 2 um) on its own 1.8 V supply; the rows marked iref also at 1.8 and 2.2 uA |
 | vmid | input | vdda | integrator reference and residue zero | 0.9 V source through 1 kohm, 10 pF to vss |
 | vrefp | input | vdda | upper threshold and packet precharge level | 1.2 V through 1 kohm, 10 pF to vss |
 | vrefn | input | vdda | lower threshold and dummy precharge level | 0.6 V through 1 kohm, 10 pF to vss |
