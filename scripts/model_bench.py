@@ -357,10 +357,12 @@ def programmed(deck_path):
     def current(t):
         return np.interp(t, times, currents)
 
+    # ngspice holds the last value of a pwl after its last point
     def charge(t):
+        past = np.maximum(np.asarray(t, dtype=float) - times[-1], 0.0)
         t = np.clip(t, times[0], times[-1])
         index = np.clip(np.searchsorted(times, t, side="right") - 1, 0, len(times) - 2)
-        return cumulative[index] + (t - times[index]) * (currents[index] + current(t)) / 2
+        return cumulative[index] + (t - times[index]) * (currents[index] + current(t)) / 2 + past * currents[-1]
 
     return charge, current
 

@@ -16,7 +16,7 @@ import os
 
 import numpy as np
 
-from waveforms import SAMPLE_BEFORE_EDGE, edges, read_wrdata, run_folder, sample_clocks
+from waveforms import SAMPLE_BEFORE_EDGE, edges, read_wrdata, run_folder, sample_clocks, sample_instants
 
 COLUMNS = ["clk", "va", "vmid", "vs", "ready"] + [f"count{bit}" for bit in range(10)]
 SETTLE_COLUMNS = ["clk", "ready", "vdda", "gate", "gate_b", "s", "vs"]
@@ -69,20 +69,6 @@ def worst_disc(up, down):
 def worse_signed(up, down):
     """The signed figure of whichever instance has the larger magnitude, in percent."""
     return 100 * largest([up, down])
-
-
-def sample_instants(trace, clocks):
-    """The first clocks + 1 sample instants after ready, as sample_clocks takes them."""
-    time = trace["time"]
-    low, high = np.min(trace["clk"]), np.max(trace["clk"])
-    falling = edges(time, trace["clk"], (low + high) / 2, rising=False)
-    ready = edges(time, trace["ready"], 0.5, rising=True)
-    if len(ready) == 0:
-        raise ValueError("ready never rises")
-    falling = falling[falling > ready[0] + 1e-9]
-    if len(falling) < clocks + 1:
-        raise ValueError(f"only {len(falling)} falling edges after ready, {clocks + 1} needed")
-    return falling[:clocks + 1] - SAMPLE_BEFORE_EDGE
 
 
 def openings(trace):

@@ -56,8 +56,8 @@ def decode_count(bits):
     return np.where(value >= 512, value - 1024, value)
 
 
-def sample_clocks(trace, clocks, names):
-    """Values of names at the first clocks + 1 sample instants after ready, with the count."""
+def sample_instants(trace, clocks):
+    """The first clocks + 1 sample instants after ready, 5 ns before each falling edge."""
     time = trace["time"]
     low, high = np.min(trace["clk"]), np.max(trace["clk"])
     falling = edges(time, trace["clk"], (low + high) / 2, rising=False)
@@ -67,7 +67,13 @@ def sample_clocks(trace, clocks, names):
     falling = falling[falling > ready[0] + 1e-9]
     if len(falling) < clocks + 1:
         raise ValueError(f"only {len(falling)} falling edges after ready, {clocks + 1} needed")
-    instants = falling[:clocks + 1] - SAMPLE_BEFORE_EDGE
+    return falling[:clocks + 1] - SAMPLE_BEFORE_EDGE
+
+
+def sample_clocks(trace, clocks, names):
+    """Values of names at the first clocks + 1 sample instants after ready, with the count."""
+    time = trace["time"]
+    instants = sample_instants(trace, clocks)
     result = {"time": instants}
     for name in names:
         result[name] = np.interp(instants, time, trace[name])

@@ -91,20 +91,22 @@ def deck_line(deck, start):
     raise ValueError(f"{deck} has no line {start}")
 
 
-def pwl_charge(line):
-    """Q(t) and i(t) of the pwl on a deck's iphoto line."""
+def pwl_charge(line, step=0.05e-9):
+    """Q(t) and i(t) of the pwl on a deck's iphoto line, Q summed numerically on a fine grid,
+    the last value held after the last point as ngspice holds it."""
     values = [float(token.replace("u", "e-6").replace("n", "e-9")) for token in
               line[line.index("pwl(") + 4:line.index(")")].split()]
     times, currents = np.array(values[0::2]), np.array(values[1::2])
-    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(times) * (currents[1:] + currents[:-1]) / 2)))
+    grid = np.arange(times[0], times[-1] + step / 2, step)
+    samples = np.interp(grid, times, currents)
+    summed = np.concatenate(([0.0], np.cumsum(step * (samples[1:] + samples[:-1]) / 2)))
 
     def current(t):
         return np.interp(t, times, currents)
 
     def charge(t):
-        t = np.clip(t, times[0], times[-1])
-        index = np.clip(np.searchsorted(times, t, side="right") - 1, 0, len(times) - 2)
-        return cumulative[index] + (t - times[index]) * (currents[index] + current(t)) / 2
+        t = np.asarray(t, dtype=float)
+        return np.interp(t, grid, summed, left=0.0) + np.maximum(t - grid[-1], 0.0) * currents[-1]
 
     return charge, current
 

@@ -69,25 +69,22 @@ def test_missing_figure_fails(tmp_path):
         flow_figures.read_corner(str(path))
 
 
-def test_garbled_figure_fails(tmp_path):
+@pytest.mark.parametrize("line, garbled, message", [
+    ("hold_ns = 0.700", "hold_ns = nan", "hold_ns"),
+    ("[INFO ANT-0002] Found 0 net violations.\n", "", "antenna"),
+])
+def test_garbled_or_missing_line_fails(tmp_path, line, garbled, message):
     path = timing_log(tmp_path, "slow", 2.0, 0.7)
-    text = open(path).read().replace("hold_ns = 0.700", "hold_ns = nan")
-    open(path, "w").write(text)
-    with pytest.raises(flow_figures.FlowError, match="hold_ns"):
+    text = open(path).read()
+    assert line in text
+    open(path, "w").write(text.replace(line, garbled))
+    with pytest.raises(flow_figures.FlowError, match=message):
         flow_figures.read_corner(path)
 
 
 def test_figure_printed_twice_fails(tmp_path):
     path = timing_log(tmp_path, "slow", 2.0, 0.7, extra="setup_ns = 5.000\n")
     with pytest.raises(flow_figures.FlowError, match="twice"):
-        flow_figures.read_corner(path)
-
-
-def test_missing_antenna_check_fails(tmp_path):
-    path = timing_log(tmp_path, "slow", 2.0, 0.7)
-    text = open(path).read().replace("[INFO ANT-0002] Found 0 net violations.\n", "")
-    open(path, "w").write(text)
-    with pytest.raises(flow_figures.FlowError, match="antenna"):
         flow_figures.read_corner(path)
 
 

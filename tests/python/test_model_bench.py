@@ -41,6 +41,12 @@ def test_programmed_charge_is_exact_on_the_pwl(tmp_path):
     assert np.all(np.diff([charge(t) for t in np.linspace(0, 60e-6, 50)]) >= 0)
 
 
+def test_programmed_current_holds_after_the_last_point(tmp_path):
+    (tmp_path / "deck.sp").write_text("t\niphoto photodiode 0 pwl(0 0 1u 10n)\n")
+    charge, _ = model_bench.programmed(str(tmp_path / "deck.sp"))
+    assert charge(3e-6) == pytest.approx(5e-15 + 10e-9 * 2e-6, rel=1e-12)
+
+
 @pytest.mark.parametrize("text, value", [("2.75u", 2.75e-6), ("60n", 60e-9), ("1meg", 1e6),
                                          ("-100n", -100e-9), ("0", 0.0), ("1e-3", 1e-3)])
 def test_spice_numbers(text, value):

@@ -134,14 +134,32 @@ g·ΔQ, lagging a flowing current by the loop's delay; the comparators decide on
 instant, which their preamplifier puts 11 to 19 ns before the strobe's edge; the count
 saturates at -512 and +511 with a sticky ovf; a packet moves va by r_up·Vs or r_dn·Vs and
 carries off the current that flows when its window closes times carry_s (doc/failures/
-model-packet-carry.rst). The model bench (scripts/model_bench.py) composes its decks from the
-corner's header and the cells that signoff netlists, the extracted core among them. Its charge
-deck runs one column for fourteen clocks with the dump requests from sources at reltol 1e-5
-and gives g, the lag, the core's own leakage into S, r_up, r_dn and carry_s; its threshold deck
-finds each comparator's threshold to 0.1 mV with va still and rising; the ota and noise decks
-give A and the noise terms. The transistor ramp runs beside them, and the model, driven by the
-ramp deck's programmed photocurrent with the dark current measured at the corner and its noise
-off, is compared with it clock by clock.
+model-packet-carry.rst). With its noise on, each sample carries the .noise estimate qn and
+the noise below its band, the record carries the dark current's shot noise, and each packet
+moved carries the kT/C of its precharge, √(2·k·T·Cp).
+
+The model bench (scripts/model_bench.py) composes its decks from the corner's header and the
+cells that signoff netlists, the extracted core among them. Its charge deck runs one column
+for fourteen clocks with the dump requests from sources at reltol 1e-5 and gives g, the lag,
+the core's own leakage into S, r_up, r_dn, carry_s and the dump window's opening; its
+threshold deck finds each comparator's threshold to 0.1 mV with va still and rising at the
+corner's own slope; an AC deck gives the feedback factor beta with plate A on S; the ota and
+noise decks give A and the noise terms. The transistor ramp (0 to 60 nA over 100 clocks) and
+a 20-clock fall at -60 nA (benches/model/fall.sp, which moves down packets) run beside them.
+The model, driven by each deck's programmed photocurrent with the dark current measured at
+the corner and its noise off, is compared with both records clock by clock:
+
+| Figure | Definition |
+|---|---|
+| count_diff | clocks whose counts differ, less the excused ones; a clock is excused only where the transistors' va at the model's decision instant lay within 2 mV of the measured threshold |
+| count_clocks_marginal | the excused clocks |
+| residue_err_pct | worst \|λ_model - λ_transistors\| over the clocks whose counts agree, and x = m + λ at an excused clock, in % of a packet |
+| q_read_e | rms of 2000 seeded dark readings of the model's noisy record, each the difference of two samples over the time that 511 packets take at 60 nA |
+| dr_db | 20·log10(511·Vs·r_up/(g·q_read)) |
+
+scripts/model_moves.py reruns the comparison on a run folder with one parameter moved: on the
+tt record a threshold moved by 20 mV or a decision instant moved by a quarter clock gives a
+count_diff of 1 to 7 (doc/design_review.rst, finding 25).
 
 The figures below were printed by the model bench in the run of 538855c; decision_ns and
 carry_at_60na_pct are printed since that commit, and the others equal those of 760f4fe.
