@@ -7,7 +7,8 @@ below, on the netlists that signoff/mimtally.toml simulates (the extracted core 
 drawn), without mismatch samples. This file is written by scripts/crossings_table.py from
 the tables of ``make crossings``; edit the script, not the file.
 
-140 row results, 17 not met.
+140 row results, 5 not met. Every row that is not met here stands in
+signoff/pending with its reason.
 
 .. csv-table::
    :header: bench, row, crossing, value (limit), status
@@ -21,8 +22,8 @@ the tables of ``make crossings``; edit the script, not the file.
    step, settle, "ss, 1.62 V, -40 C, res and cap low", "0.001417 % (at most 0.05)", met
    loop, pm_iref, "ss, 1.62 V, -40 C, res and cap low", "76.21 deg (at least 55)", met
    loop, pm_reset_iref, "ss, 1.62 V, -40 C, res and cap low", "51.252 deg (at least 45)", met
-   step, disc_iref, "ss, 1.62 V, -40 C, res and cap low", " % (at most 2)", not measured
-   step, settle_iref, "ss, 1.62 V, -40 C, res and cap low", " % (at most 0.05)", not measured
+   step, disc_iref, "ss, 1.62 V, -40 C, res and cap low", "0.1102 % (at most 2)", met
+   step, settle_iref, "ss, 1.62 V, -40 C, res and cap low", "0.001293 % (at most 0.05)", met
    loop, reset_switch, "ss, 1.62 V, -40 C, res and cap low", "239.7 ohm (at most 300)", met
    step, strobe_margin, "ss, 1.62 V, -40 C, res and cap low", "14.202 ns (at least 5)", met
    step, window_margin, "ss, 1.62 V, -40 C, res and cap low", "25.64 ns (at least 10)", met
@@ -72,20 +73,20 @@ the tables of ``make crossings``; edit the script, not the file.
    comparator, comparator_kick, "ff, 1.62 V, 125 C", "3.8547 mV (at most 10)", met
    comparator, comparator_offset, "ff, 1.62 V, 125 C", "0.042725 mV (at most 20)", met
    bias, bias_settle, "ff, 1.62 V, 125 C", "0.54 us (at most 1)", met
-   step, disc, "ff, 1.98 V, -40 C", " % (at most 2)", not measured
+   step, disc, "ff, 1.98 V, -40 C", "0.0896 % (at most 2)", met
    loop, pm, "ff, 1.98 V, -40 C", "83.507 deg (at least 55)", met
    loop, pm_reset, "ff, 1.98 V, -40 C", "58.526 deg (at least 45)", met
    ota, ota_gain, "ff, 1.98 V, -40 C", "88.45 dB (at least 80)", met
    ota, ota_offset, "ff, 1.98 V, -40 C", "0.002317 mV (at most 2.4)", met
    loop, loop_bw, "ff, 1.98 V, -40 C", "10.746 MHz (at least 7)", met
-   step, settle, "ff, 1.98 V, -40 C", " % (at most 0.05)", not measured
+   step, settle, "ff, 1.98 V, -40 C", "0.000402 % (at most 0.05)", met
    loop, pm_iref, "ff, 1.98 V, -40 C", "81.542 deg (at least 55)", met
    loop, pm_reset_iref, "ff, 1.98 V, -40 C", "55.944 deg (at least 45)", met
-   step, disc_iref, "ff, 1.98 V, -40 C", " % (at most 2)", not measured
-   step, settle_iref, "ff, 1.98 V, -40 C", " % (at most 0.05)", not measured
+   step, disc_iref, "ff, 1.98 V, -40 C", "0.1086 % (at most 2)", met
+   step, settle_iref, "ff, 1.98 V, -40 C", "0.001081 % (at most 0.05)", met
    loop, reset_switch, "ff, 1.98 V, -40 C", "19.079 ohm (at most 300)", met
-   step, strobe_margin, "ff, 1.98 V, -40 C", " ns (at least 5)", not measured
-   step, window_margin, "ff, 1.98 V, -40 C", " ns (at least 10)", not measured
+   step, strobe_margin, "ff, 1.98 V, -40 C", "6.462 ns (at least 5)", met
+   step, window_margin, "ff, 1.98 V, -40 C", "11.886 ns (at least 10)", met
    phases, non_overlap, "ff, 1.98 V, -40 C", "3.87 ns (at least 3)", met
    phases, phase_overlap, "ff, 1.98 V, -40 C", "0 pairs (at most 0)", met
    comparator, comparator_delay, "ff, 1.98 V, -40 C", "0.56717 ns (at most 20)", met
@@ -101,8 +102,8 @@ the tables of ``make crossings``; edit the script, not the file.
    step, settle, "ff, 1.98 V, 125 C, res and cap high", "0.001822 % (at most 0.05)", met
    loop, pm_iref, "ff, 1.98 V, 125 C, res and cap high", "80.112 deg (at least 55)", met
    loop, pm_reset_iref, "ff, 1.98 V, 125 C, res and cap high", "63.365 deg (at least 45)", met
-   step, disc_iref, "ff, 1.98 V, 125 C, res and cap high", " % (at most 2)", not measured
-   step, settle_iref, "ff, 1.98 V, 125 C, res and cap high", " % (at most 0.05)", not measured
+   step, disc_iref, "ff, 1.98 V, 125 C, res and cap high", "0.1151 % (at most 2)", met
+   step, settle_iref, "ff, 1.98 V, 125 C, res and cap high", "0.003927 % (at most 0.05)", met
    loop, reset_switch, "ff, 1.98 V, 125 C, res and cap high", "29.118 ohm (at most 300)", met
    step, strobe_margin, "ff, 1.98 V, 125 C, res and cap high", "8.711 ns (at least 5)", met
    step, window_margin, "ff, 1.98 V, 125 C, res and cap high", "15.868 ns (at least 10)", met
@@ -121,8 +122,8 @@ the tables of ``make crossings``; edit the script, not the file.
    step, settle, "tt, 1.8 V, 27 C, res and cap high", "0.000916 % (at most 0.05)", met
    loop, pm_iref, "tt, 1.8 V, 27 C, res and cap high", "84.922 deg (at least 55)", met
    loop, pm_reset_iref, "tt, 1.8 V, 27 C, res and cap high", "56.771 deg (at least 45)", met
-   step, disc_iref, "tt, 1.8 V, 27 C, res and cap high", " % (at most 2)", not measured
-   step, settle_iref, "tt, 1.8 V, 27 C, res and cap high", " % (at most 0.05)", not measured
+   step, disc_iref, "tt, 1.8 V, 27 C, res and cap high", "0.0942 % (at most 2)", met
+   step, settle_iref, "tt, 1.8 V, 27 C, res and cap high", "0.000799 % (at most 0.05)", met
    loop, reset_switch, "tt, 1.8 V, 27 C, res and cap high", "45.459 ohm (at most 300)", met
    step, strobe_margin, "tt, 1.8 V, 27 C, res and cap high", "10.139 ns (at least 5)", met
    step, window_margin, "tt, 1.8 V, 27 C, res and cap high", "18.441 ns (at least 10)", met

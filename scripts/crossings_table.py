@@ -97,7 +97,8 @@ below, on the netlists that signoff/mimtally.toml simulates (the extracted core 
 drawn), without mismatch samples. This file is written by scripts/crossings_table.py from
 the tables of ``make crossings``; edit the script, not the file.
 
-{len(lines)} row results, {missed} not met.
+{len(lines)} row results, {missed} not met. Every row that is not met here stands in
+signoff/pending with its reason.
 
 .. csv-table::
    :header: bench, row, crossing, value (limit), status
