@@ -319,7 +319,8 @@ ota bench), unless the clean-clone CI run that the README names is cited.
        up step and -0.56 and 0.31% for the down step alone), which inflates its sigma, so
        each direction has a row of its own, held at mean plus and minus 3 sigma.
      - rows disc_3sigma, disc_up_3sigma and disc_dn_3sigma, 25 samples at ss_cold, ss_hot
-       and ff_hot.
+       and ff_hot: mean + 3 sigma of the worse step 1.19, 1.30 and 1.29%, under the 1.5%
+       goal, and each direction within -1.05 and +1.03% (clean-clone CI run of c3a03c3).
    * - 30
      - Every bias current follows iref, so about -5% of iref failed loop_bw.
      - serious
@@ -327,8 +328,9 @@ ota bench), unless the clean-clone CI run that the README names is cited.
        10% is stated in the datasheet. pm, pm_reset, disc and the settling residual
        (finding 42) are judged at 1.8 and 2.2 uA.
      - rows pm_iref, pm_reset_iref, disc_iref and settle_iref at every corner. At the
-       crossing ss_hot_low_rc pm_reset reads 44.81 deg at 1.8 uA on the earlier core
-       (doc/failures/iref-reset-margin.rst), listed in signoff/pending.
+       crossing ss_hot_low_rc pm_reset reads 44.15 deg at 1.8 uA on the redrawn core
+       (make crossings; 44.81 deg before the redraw, doc/failures/iref-reset-margin.rst),
+       listed in signoff/pending.
    * - 31
      - ota_gain was judged at va = 0.9 V alone; the gain falls at the top of the swing.
      - minor
@@ -399,8 +401,8 @@ ota bench), unless the clean-clone CI run that the README names is cited.
        settle_pct, the deviation of S from vmid 2 ns before the dump switch opens, less its
        value at the next sample instant, in % of Vs (a packet), the worse of up and down.
        loop_bw keeps its row at 2 uA.
-     - rows settle and settle_iref at every corner: at most 0.011% over 1.8 to 2.2 uA on
-       the earlier core.
+     - rows settle and settle_iref at every corner: at most 0.014% over 1.8 to 2.2 uA
+       (ss_cold at 1.8 uA, clean-clone CI run of c3a03c3).
    * - 44
      - The 3 sigma basis left out the MIM ratio's own mismatch.
      - minor

@@ -49,48 +49,57 @@ with up and dn both high nothing moves and nothing is counted.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 760f4fe with an empty
-HOME, which ran `make test` (the controller's logic bench, 103 pytest tests and `signoff run`
-on signoff/core.toml and signoff/mimtally.toml) over the corners tt (1.8 V, 27 C), ss_cold
-(1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). The core is the extracted
-layout (capacitance only) in every bench that holds it. The comparators, bias and phases are
-schematics with junction areas and estimated wire loads, and the ota bench runs the OTA's
-schematic alone. signoff's table for signoff/mimtally.toml marks these rows "met on the
-schematic"; their decks hold schematic cells beside the core, and each run folder's
-cells.spice opens the core with "core, extracted by Magic". The model rows compare
-model/mimtally.py with the transistor ramp on the extracted core. Rows of the specification
-come first, then the project's own rows.
+Every figure below comes from one `.ci/run` on a clean clone of commit @RUN@ with an empty
+HOME, which ran `make test` (the controller's logic bench, @TESTS@ pytest tests and `signoff
+run` on signoff/core.toml and signoff/mimtally.toml) over the corners tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). The core is the
+extracted layout (capacitance only) of the redrawn array in every bench that holds it. The
+comparators, bias and phases are schematics with junction areas and estimated wire loads,
+and the ota bench runs the OTA's schematic alone. signoff's table for signoff/mimtally.toml
+marks these rows "met on the schematic"; their decks hold schematic cells beside the core,
+and each run folder's cells.spice opens the core with "core, extracted by Magic". The model
+rows compare model/mimtally.py with the transistor ramp and fall on the extracted core. Rows
+of the specification come first, then the project's own rows. A row marked iref runs at 1.8
+and 2.2 uA of iref, and its cell gives both figures; every other row runs at 2 uA.
 
 | Row | Bench | Netlist | Limit | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|---|---|
 | count_typ | ramp | extracted core | at most 0 | clocks | 0 | | | |
-| count | ramp | extracted core | at most 0 | clocks | 0 | 0 | 0 | 0 |
-| headroom | ramp | extracted core | at least 0.2 | V | 0.498 | 0.349 | 0.326 | 0.637 |
-| disc | step | extracted core | at most 2 | % | 0.076 | 0.354 | 0.461 | 0.668 |
-| disc_core (signoff/core.toml) | step | extracted core | at most 2 | % | 0.080 | 0.355 | 0.461 | 0.671 |
-| disc_mismatch, worst of 25 samples | step | extracted core | at most 2 | % | | 1.10 | 1.20 | |
-| pm | loop | extracted core | at least 55 | deg | 80.6 | 93.6 | 82.9 | 69.8 |
-| pm_reset | loop | extracted core | at least 45 | deg | 58.9 | 51.7 | 61.0 | 50.7 |
+| count | ramp | extracted core | at most 0 | clocks | 0 | @CNT@ | 0 | 0 |
+| headroom | ramp | extracted core | at least 0.2 | V | 0.505 | @HR@ | 0.348 | 0.663 |
+| disc | step | extracted core | at most 2 | % | 0.066 | 0.091 | 0.046 | 0.076 |
+| disc_core (signoff/core.toml) | step | extracted core | at most 2 | % | 0.065 | 0.089 | 0.038 | 0.089 |
+| disc_mismatch, worst of 25 samples | step | extracted core | at most 2 | % | | 0.93 | 0.90 | |
+| pm | loop | extracted core | at least 55 | deg | 80.2 | 93.2 | 82.6 | 69.3 |
+| pm_reset | loop | extracted core | at least 45 | deg | 58.3 | 51.6 | 60.4 | 49.9 |
 | wake | wake | extracted core | at most 5 | us | 1.65 | 1.65 | 1.65 | 1.65 |
 | power | power | extracted core | at most 220 | uW | 153.5 | | | |
 | pd_current | power | extracted core | at most 2 | uA | | | | 0.233 |
-| model_residue | model | model and extracted core | at most 1 | % | 0.465 | 0.115 | 0.196 | 0.088 |
+| model_residue | model | model and extracted core | at most 1 | % | 0.247 | 0.186 | 0.151 | 0.144 |
 | model_count | model | model and extracted core | at most 0 | counts | 0 | 0 | 0 | 0 |
 | logic | logic | RTL, Icarus | at most 0 | checks | 0 | | | |
 | logic_reset | logic | RTL, Icarus | at most 0 | outputs | 0 | | | |
 | flow_violations | flow | routed controller | at most 0 | violations | 0 | | | |
 | flow_slack_slow | flow | routed controller | at least 0 | ns | 0.749 | | | |
 | flow_slack_fast | flow | routed controller | at least 0 | ns | 0.235 | | | |
-| noise (stretch) | noise | extracted core | at most 300 | e- rms | 1135 | | | |
-| dynamic_range (stretch) | model | model | at least 110 | dB | 110.91 | 111.38 | 96.98 | 95.82 |
-| core_area (reported) | lvs | drawn core | | um2 | 9088 | | | |
-| ota_gain | ota | OTA schematic | at least 80 | dB | 88.8 | 88.7 | 86.3 | 80.9 |
+| noise (stretch) | noise | extracted core | at most 300 | e- rms | 1167 | | | |
+| dynamic_range (stretch) | model | model | at least 110 | dB | 108.35 | 108.41 | 96.27 | 94.89 |
+| core_area (reported) | lvs | drawn core | | um2 | 15165 | | | |
+| ota_gain, least of va = 0.45, 0.9, 1.35 V | ota | OTA schematic | at least 80 | dB | 85.4 | 78.9 | 69.5 | 79.7 |
 | ota_offset (systematic) | ota | OTA schematic | at most 2.4 | mV | 0.026 | 0.036 | 0.074 | 0.052 |
 | ota_offset_mismatch, worst of 25 | ota | OTA schematic | at most 2.4 | mV | | 1.91 | 1.94 | |
-| loop_bw | loop | extracted core | at least 7 | MHz | 9.05 | 14.0 | 7.38 | 7.35 |
+| loop_bw | loop | extracted core | at least 7 | MHz | 9.01 | 14.1 | 7.42 | 7.29 |
+| settle | step | extracted core | at most 0.05 | % | 0.0005 | 0.0117 | 0.0021 | 0.0032 |
+| pm_iref (1.8, 2.2 uA) | loop | extracted core | at least 55 | deg | 78.0, 82.3 | 90.7, 95.4 | 80.4, 84.7 | 67.7, 70.8 |
+| pm_reset_iref (1.8, 2.2 uA) | loop | extracted core | at least 45 | deg | 57.6, 57.9 | 55.7, 46.9 | 59.9, 59.9 | 47.5, 52.0 |
+| disc_iref (1.8, 2.2 uA) | step | extracted core | at most 2 | % | 0.085, 0.053 | 0.085, 0.097 | 0.076, 0.021 | 0.103, 0.051 |
+| settle_iref (1.8, 2.2 uA) | step | extracted core | at most 0.05 | % | 0.0010, 0.0001 | 0.0140, 0.0100 | 0.0034, 0.0013 | 0.0043, 0.0018 |
+| disc_3sigma, worse step, mean + 3 sigma of 25 | step | extracted core | at most 2 | % | | 1.19 | 1.30 | 1.29 |
+| disc_up_3sigma, mean - 3 sigma and mean + 3 sigma of 25 | step | extracted core | -2 to 2 | % | | -0.99, 0.89 | -0.98, 0.89 | -1.05, 0.87 |
+| disc_dn_3sigma, mean - 3 sigma and mean + 3 sigma of 25 | step | extracted core | -2 to 2 | % | | -0.99, 0.85 | -0.92, 1.02 | -0.93, 1.03 |
 | reset_switch | loop | extracted core | at most 300 | ohm | 45 | 240 | 125 | 29 |
 | strobe_margin | step | extracted core | at least 5 | ns | 10.1 | 14.2 | 15.7 | 8.71 |
-| window_margin | step | extracted core | at least 10 | ns | 18.5 | 25.6 | 28.2 | 15.9 |
+| window_margin | step | extracted core | at least 10 | ns | 18.5 | 25.7 | 28.2 | 15.9 |
 | non_overlap | phases | schematic | at least 3 | ns | 6.04 | 8.60 | 9.41 | 5.19 |
 | phase_overlap | phases | schematic | at most 0 | pairs | 0 | 0 | 0 | 0 |
 | comparator_delay | comparator | schematic | at most 20 | ns | 0.87 | 1.48 | 1.29 | 0.65 |
@@ -100,32 +109,39 @@ come first, then the project's own rows.
 | bias_settle | bias | schematic | at most 1 | us | 0.50 | 0.49 | 0.56 | 0.54 |
 
 The verdict of that run is SIGNOFF PASS for signoff/core.toml (DRC clean in KLayout and Magic,
-LVS matched with 81 devices and 16 ports, the layout fault caught) and SIGNOFF PASS for
-signoff/mimtally.toml: all 31 binding rows are met at their corners and the three planted
-faults are caught (the bias fault by loop_bw, 3.41 MHz at ss_hot; the count-wrap fault by
-logic, 13516 failed checks; the missing Cp unit by disc, 12.3 to 12.9 % at every corner).
-Two stretch rows, which gate nothing, are not met: noise at tt, and dynamic_range at ss_hot
-and ff_hot, where the photodiode's own dark current bounds it near 97 dB. They stand in
-[signoff/pending](signoff/pending) with their figures. The whole `.ci/run` took 712 s of wall
-time on 8 cores. Two later clean-clone runs gave the same verdicts and the same value of
-every row at every corner and sample: of commit 4f57e0c (the datasheet and these results
-added, and a change to the model bench that writes the same parameter files) in 700 s, and of
-commit 538855c in 689 s. Between them a run of c75fcca in a folder made by mktemp, whose name
-has capitals, lost the model rows, because ngspice lowercased the path of the controller's
-image in the model bench's decks (doc/failures/model-bench-lowercase-path.rst); 538855c
-copies the image into each run folder, and its run was made in such a folder too.
+LVS matched with 100 devices and 16 ports, the layout fault caught) and @VERDICT@ for
+signoff/mimtally.toml. Every row of the specification is met at its corners, and so is every
+project row but ota_gain, which is missed at ss_cold, ss_hot and ff_hot now that it takes the
+least gain over va's swing (at 1.62 V the output device leaves the saturation region near
+va = 1.35 V). Three changes of the output device were run and none was kept
+(doc/failures/ota-gain-swing.rst), so the row stands in [signoff/pending](signoff/pending)
+with its figures. The three planted faults are caught: the bias fault by loop_bw (3.41 MHz
+at ss_hot), the count-wrap fault by logic (13516 failed checks) and the missing Cp unit by
+disc (11.6 to 11.8 % at every corner). Two stretch rows, which gate nothing, are not met:
+noise at tt, and dynamic_range at every corner, now that it is read from two-sample readings
+of the model's records (finding 27 of doc/design_review.rst). They stand in signoff/pending
+too. The whole `.ci/run` took @CITIME@ s of wall time on 8 cores, over its 30 minutes (Benches).
+An earlier clean-clone run of c3a03c3, the same design, gave the same value of every row at
+every corner and sample, and SIGNOFF ERROR, because the ramp at ss_cold ran past its
+10-minute time-out with the whole of CI on the machine; the ramp's time-out is now 25
+minutes.
 
 The shortest bench of every block also ran at seven crossings of the specification's ranges
-(`make crossings`, outside CI); all 105 row results there are met, and doc/crossings.rst
-holds them. doc/datasheet.md is the macro's datasheet.
+(`make crossings`, outside CI, on the design of c3a03c3), with the step bench at tt beside
+them. Of 140 row results, 135 are met. ota_gain is missed at four crossings (63.5 dB at ff,
+1.62 V, 125 C), and pm_reset at 1.8 uA of iref reads 44.15 deg at ss, 1.62 V, 125 C with low
+resistors and capacitors; both are in signoff/pending. disc with low and with high resistors
+and capacitors at tt reads 0.056 and 0.073 %, against 0.066 % at tt. Four of the crossings
+were run a second time, alone, after their step runs had passed the step bench's time-out
+with the model bench running beside them. doc/crossings.rst holds the results, and
+doc/datasheet.md is the macro's datasheet.
 
 ![noise at tt](doc/noise_tt.png)
 
 The noise spectrum at va (top) and its integral as charge on Cf (bottom) come from the noise
-bench at tt on the extracted core (`make noise-plot`). 86% of the noise power lies
-above the 9 MHz loop crossover (421 e- integrate to 10 MHz). Three attempts to lower it are
-recorded in
-doc/failures/ota-noise.rst; none was kept, for the reasons given there.
+bench at tt on the extracted core (`make noise-plot`, run on c3a03c3). 88% of the noise power
+lies above the 9 MHz loop crossover (433 e- integrate to 10 MHz). Three attempts to lower it
+are recorded in doc/failures/ota-noise.rst; none was kept, for the reasons given there.
 
 ## Model
 
@@ -161,20 +177,27 @@ scripts/model_moves.py reruns the comparison on a run folder with one parameter 
 tt record a threshold moved by 20 mV or a decision instant moved by a quarter clock gives a
 count_diff of 1 to 7 (doc/design_review.rst, finding 25).
 
-The figures below were printed by the model bench in the run of 538855c; decision_ns and
-carry_at_60na_pct are printed since that commit, and the others equal those of 760f4fe.
+The figures below were printed by the model bench in the clean-clone CI run of c3a03c3 (the
+same design as the run that the Results name), on the extracted core.
 
 | Figure at the corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| g (V/pC) | 2.3548 | 2.0602 | 2.0601 | 2.7062 |
-| r_up, r_dn | 0.99902, 0.99771 | 1.00008, 1.00232 | 0.99934, 1.00262 | 0.99734, 0.99120 |
-| lag (ns) | 7.20 | 6.57 | 9.10 | 8.62 |
-| carry, up and down (ns) | 4.07, 3.88 | 3.83, 3.74 | 5.37, 5.34 | 4.45, 4.48 |
-| decision from the clock's rising edge (ns, decision_ns) | -1.85 | 1.42 | -2.02 | -2.20 |
-| carry at 60 nA (% of a packet, carry_at_60na_pct) | 0.19 | 0.16 | 0.22 | 0.24 |
-| dark current into S (pA) | 6.1 | 0.9 | 5329 | 5329 |
-| residue_err_pct with the sense source's record instead | 3.99 | 3.18 | 2.35 | 0.86 |
-| count_clocks_differ | 0 | 0 | 0 | 0 |
+| g (V/pC) | 2.2368 | 1.9600 | 1.9600 | 2.5660 |
+| r_up, r_dn | 0.99901, 0.99845 | 0.99931, 0.99802 | 1.00000, 0.99946 | 0.99861, 0.99795 |
+| beta, feedback factor with plate A on S | 0.233 | 0.242 | 0.240 | 0.227 |
+| lag (ns) | 7.17 | 6.56 | 9.07 | 8.37 |
+| carry, up and down (ns) | 4.37, 4.19 | 4.10, 3.99 | 5.85, 5.69 | 5.12, 4.98 |
+| dump window opens after the falling edge (ns) | 18.8 | 26.3 | 28.7 | 16.2 |
+| decision from the clock's rising edge (ns, decision_ns) | -1.75 | 1.72 | -1.92 | -2.41 |
+| carry at 60 nA (% of a packet, carry_at_60na_pct) | 0.19 | 0.16 | 0.23 | 0.26 |
+| dark current into S (pA) | 2.8 | 2.1 | 5332 | 5327 |
+| qn, below band, dark shot, kT/C a packet (e-) | 1167, 95, 141, 380 | 1281, 87, 130, 358 | 1447, 0, 6587, 468 | 1149, 0, 5750, 408 |
+| q_read_e, two-sample dark readings (e-) | 1635 | 1853 | 7499 | 6702 |
+| residue_err_pct with the sense source's record instead | 3.18 | 2.59 | 1.92 | 2.62 |
+| count_clocks_marginal, count_clocks_differ | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+
+At 125 C the band below 100 kHz holds no more than the dark current's own shot noise, so its
+term reads 0 and the record's shot noise stands for it (doc/failures/model-typed-values.rst).
 
 `make model-params` runs the model bench at the four corners and copies each parameter file to
 model/params (generated, committed); `make model-records` runs the full records on the model
@@ -194,8 +217,13 @@ the four reset edges and eight clocks after ready (unknown = 0). The controller'
 from pd's rise; a controller without it gives unknown = 15. Both run in scripts/logic_bench.sh (`make logic`). scripts/flow_bench.sh (`make flow`)
 runs the kit's stock OpenROAD flow on it for sky130hd (flow/config.mk, flow/controller.sdc):
 180 cells on a 47.6 um square die, routed with no DRC or antenna violation, and timed one
-corner at a time in OpenSTA on the final result with a 5% derate, with setup and hold slack
-of 2.192 and 0.749 ns at the slow corner and 4.051 and 0.235 ns at the fast one. The flow's
+corner at a time in OpenSTA on the final result with a 5% derate, at the flow's slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) corners and at the cold slow corner (ss_n40C_1v60),
+which leaves less setup slack at 1.6 V. Setup and hold slack are 2.192 and 0.749 ns at the
+slow corner, 1.692 and 0.762 ns at the cold slow corner and 4.051 and 0.235 ns at the fast
+one; flow_slack_slow is the worst of both slow corners, and violations counts routing DRC
+markers, antennas and slew and capacitance violations at every timed corner
+(scripts/flow_figures.py). The flow's
 `make lvs` is not used.
 
 ## Layout of the core
@@ -257,53 +285,57 @@ read at the sample instants of the count check.
 ## Benches
 
 Each bench is a plain ngspice deck under benches/ that drives the macro as the sensor would:
-references through 1 kohm with 10 pF, 2 uA of iref from a kit PMOS mirror, clk and pd
-through kit buffers, the photodiode as an ideal current beside a kit n+/p-well diode of
-527 um2, 200 fF of kit MIM on va, and the controller from its RTL in d_cosim under Icarus
-with its outputs through kit buffers. Every bench that holds the core simulates its
-extracted netlist. Measurement scripts under scripts/ are tested by pytest under
-tests/python. CPU time is the user time of one `signoff sim CONFIG BENCH --corner tt`
-run, one ngspice thread, measured on the decks of commit ee1a2d6 (unchanged since) with at most
-three other runs on the machine at once, and for the model, logic and flow benches taken from
-the CI run that the Results name. The last column is the wall time of each bench at tt in that
-CI run, from its run folder's files, with the whole of CI on the machine.
+references through 1 kohm with 10 pF, iref from a kit PMOS mirror (the deck parameter iref,
+2 uA unless a row asks for 1.8 or 2.2 uA), clk and pd through kit buffers, the photodiode as
+an ideal current beside a kit n+/p-well diode of 527 um2, 200 fF of kit MIM on va, and the
+controller from its RTL in d_cosim under Icarus with its outputs through kit buffers. Every
+bench that holds the core simulates its extracted netlist. Measurement scripts under
+scripts/ are tested by pytest under tests/python. CPU time is the user time of one `signoff
+sim signoff/mimtally.toml BENCH --corner tt` run on the decks of @RUN@, one ngspice thread a
+run, with at most three other such runs on the machine (/usr/bin/time over the whole
+process tree; the loop and step benches run their two iref variants too, and their figure
+is a third of the total). The last column is the wall time of each bench at tt in the CI run
+of c3a03c3, from its run folder's files, with the whole of CI on the machine.
 
 | Bench | What it runs | Figures | CPU at tt | Wall at tt in CI |
 |---|---|---|---|---|
-| ramp | the whole circuit, 0 to 60 nA over 100 clocks after ready | miscount, miscount_step, headroom_v | 229 s | 147 s |
-| step | two columns with 60 nA out of and into S, six clocks after ready | disc_pct (worse of disc_up_pct and disc_dn_pct), strobe_margin_ns, window_margin_ns | 84 s | 44 s |
-| loop | AC loop gain at the OTA output by Tian's double injection: Cp off S, Cp on S, reset switch closed | pm_deg, pm_reset_deg, loop_bw_mhz, reset_switch_ohm | 11 s | 6 s |
-| wake | 3 us of power-down, then release | wake_us, bias_settle_us, va_settle_us, iref_settle_us | 32 s | 17 s |
-| power | 10 us of power-down with the clock running, then 20 clocks at 60 nA | pd_ua, active_uw | 79 s | 62 s |
-| noise | .noise at va with no packet events, 100 kHz to 1 GHz, times the feedback capacitance that an AC run of the same deck measures | cf_ff, qn_e | 5 s | 3 s |
-| ota | OTA schematic alone with its loads | ota_gain_db, ota_offset_mv, loop and reset margins, ota_idd_ua | 6 s | 5 s |
-| comparator | both comparators at 0.6 V and 1.2 V, offset search, then decisions at the found threshold plus and minus 1 mV | cmp_delay_ns, cmp_kick_mv, cmp_offset_mv, cmp_power_uw | 16 s | 9 s |
-| phases | phases with estimated loads through up, down, both and reset cycles | t_no_ns, strobe_margin_ns, window_margin_ns, phases_overlap | 27 s | 18 s |
-| bias | bias with the OTA's sinks as load | nbias_v, bias_settle_us, bias_pd_na | 2 s | 1 s |
-| model | the charge, threshold, ota and noise decks one after another beside the ramp, then the model (command bench, every corner) | residue_err_pct, count_diff, count_clocks_differ, dr_db and the model's parameters | 210 s | 168 s |
-| logic | the controller's bench and reset test in Icarus (command bench, no corners) | failures, unknown | under 1 s | under 1 s |
-| flow | the stock OpenROAD flow and two OpenSTA sessions (command bench, no corners, two threads) | violations, slack_slow_ns, slack_fast_ns | 93 s | 127 s |
+| ramp | the whole circuit, 0 to 60 nA over 100 clocks after ready | miscount, miscount_step, headroom_v | @CPU_ramp@ | 566 s |
+| step | two columns with 60 nA out of and into S, six clocks after ready | disc_pct (worse of disc_up_pct and disc_dn_pct), disc_signed_pct with disc_up_signed_pct and disc_dn_signed_pct, settle_pct (worse of up and down), strobe_margin_ns, window_margin_ns | @CPU_step@ | 170 s |
+| loop | AC loop gain at the OTA output by Tian's double injection: Cp off S, Cp on S, reset switch closed | pm_deg, pm_reset_deg, loop_bw_mhz, reset_switch_ohm | @CPU_loop@ | 23 s |
+| wake | 3 us of power-down, then release | wake_us, bias_settle_us, va_settle_us, iref_settle_us | @CPU_wake@ | 48 s |
+| power | 10 us of power-down with the clock running, then 20 clocks at 60 nA | pd_ua, active_uw | @CPU_power@ | 201 s |
+| noise | .noise at va with no packet events, 100 kHz to 1 GHz, times the feedback capacitance that an AC run of the same deck measures | cf_ff, qn_e | @CPU_noise@ | 9 s |
+| ota | OTA schematic alone with its loads, gain at va = 0.45, 0.9 and 1.35 V | ota_gain_db (the least), ota_gain_lo_db, ota_gain_mid_db, ota_gain_hi_db, ota_offset_mv, loop and reset margins, ota_idd_ua | @CPU_ota@ | 22 s |
+| comparator | both comparators at 0.6 V and 1.2 V, offset search, then decisions at the found threshold plus and minus 1 mV | cmp_delay_ns, cmp_kick_mv, cmp_offset_mv, cmp_power_uw | @CPU_comparator@ | 24 s |
+| phases | phases with estimated loads through up, down, both and reset cycles | t_no_ns, strobe_margin_ns, window_margin_ns, phases_overlap | @CPU_phases@ | 40 s |
+| bias | bias with the OTA's sinks as load | nbias_v, bias_settle_us, bias_pd_na | @CPU_bias@ | under 1 s |
+| model | the charge, threshold, feedback factor, ota and noise decks and the fall one after another beside the ramp, then the model (command bench, every corner) | residue_err_pct, count_diff, count_clocks_marginal, count_clocks_differ, q_read_e, dr_db and the model's parameters | @CPU_model@ | 649 s |
+| logic | the controller's bench and reset test in Icarus (command bench, no corners) | failures, unknown | under 1 s | 1 s |
+| flow | the stock OpenROAD flow and three OpenSTA sessions (command bench, no corners, two threads) | violations, slack_slow_ns, slack_fast_ns | 203 s | 282 s |
 
-Two benches are over their budgets (at most 45 s a run for the step bench on the extracted
-core, at most 3 minutes for the ramp). The step bench took 84 s in the run of the table, and
-48 s in a run of the same deck side by side with a copy on ngspice's default solver, which
-took 65 s; the machine's speed varies by more than a third from run to run. It simulates two
-whole columns for eleven clocks, four of which are the reset that the controller requires,
-and three quarters of its transient time goes into loading the matrix, that is evaluating
-the transistor models (ngspice's rusage). The ramp took 229 s with KLU and 231 s in a run
-without it: 100 clocks of one column. Neither bench was shortened, since the four reset
-clocks, the six clocks of the step and the hundred of the ramp are what their rows judge.
-The model bench at the other corners took 214, 195 and 210 s of CPU (ss_cold, ss_hot,
-ff_hot) and 158 to 176 s of wall time, under its 5 minutes a corner. The whole of `.ci/run`
-on a clean clone, with 25 mismatch samples of the step, ota and comparator benches at ss_cold
-and ss_hot, took 712 s of wall time on 8 cores, under its 30 minutes.
+Three benches are over their budgets: the step bench (at most 45 s a run), the ramp (at most
+3 minutes) and the model bench (at most 5 minutes a corner). The machine ran slower in this
+work than in earlier measurements: the step deck of c10b408, on the core before the redraw,
+took 73 s of analysis time at tt beside the current deck, which took 64 to 69 s for its three
+iref runs, so the redraw did not slow it. With the whole of CI on the machine a step run took
+about 170 s of wall time against 44 s in the CI runs that earlier versions of this README
+name. The step bench simulates two whole columns for eleven clocks, four of which are the
+reset that the controller requires, and three quarters of its transient time goes into
+loading the matrix, that is evaluating the transistor models (ngspice's rusage). The ramp
+simulates 100 clocks of one column, and the model bench runs that ramp again beside its
+block decks and the 20-clock fall, since benches share no results. None was shortened, since
+the four reset clocks, the six clocks of the step, the hundred of the ramp and the fall's
+down packets are what their rows judge. The whole of `.ci/run` on a clean clone took
+@CITIME@ s of wall time on 8 cores, over its 30 minutes: it now runs 87 step runs (four
+corners, the two iref values at each, and 25 mismatch samples at ss_cold, ss_hot and ff_hot)
+against 54 before.
 
 A sample instant is 5 ns before each falling edge of clk after ready, where λ pairs with the
 count before that edge. The ramp's miscount compares the total count since ready with
 round(Q/(Cf·Vs) - (λ - λ0)) at every clock, where Q is the charge that the photodiode source
 and junction took from S. Cf is the value at the corner of a replica of the eight drawn Cf
 units in the deck, plus the wiring capacitance between pdin and va that the extraction puts
-in the run's netlist (42 fF at tt); the script refuses a replica whose units differ from the
+in the run's netlist (47 fF at tt); the script refuses a replica whose units differ from the
 core's. So a dead comparator or a leak inside the core is counted. The step bench takes every count step with no step beside
 it and compares the increment of x across it with the mean of its two neighbours.
 
@@ -314,10 +346,10 @@ it and compares the increment of x across it with the mean of its two neighbours
 | cells/ | one SPICE subcircuit a block |
 | layout/ | the core's gdstk script (core.py), the OTA's (ota.py) and the two device functions (devices.py) |
 | rtl/ | controller and its d_cosim wrapper |
-| benches/ | ngspice decks, and the column fixture that they share; benches/model/ holds the model bench's charge and threshold decks |
+| benches/ | ngspice decks, and the column fixture that they share; benches/model/ holds the model bench's charge, threshold, feedback factor and fall decks |
 | model/ | the column model (mimtally.py) and its parameter files at the four corners (params/, generated by the model bench) |
 | flow/ | the controller's configuration and constraints for the stock OpenROAD flow |
-| scripts/ | measurement scripts run after a deck, the model, logic and flow benches, the plots, the model's full records and the crossings table |
+| scripts/ | measurement scripts run after a deck, the model, logic and flow benches with the flow's figures, the plots, the model's full records, the model with one parameter moved (model_moves.py) and the crossings table |
 | sizing/ | gm/ID sweep script and the tables it generated |
 | signoff/ | sign-off configurations (mimtally.toml, core.toml), the locked limits, the pending list |
 | crossings/ | the configuration of the seven crossings, run by `make crossings` outside CI |

@@ -171,21 +171,21 @@ clk. pd cuts a dump at once, without waiting for the clock.
 
 ### Timing characteristics
 
-The figures below come from the clean-clone CI run of commit 760f4fe.
+The figures below come from the clean-clone CI run of commit @RUN@.
 
 | Parameter | Condition | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
 | Non-overlap t_no | dump phase off to precharge on | at least 3 ns | 6.04 | 8.60 | 9.41 | 5.19 | schematic |
 | Phase overlap | phase pairs on together, above 10% of vdda | at most 0 pairs | 0 | 0 | 0 | 0 | schematic |
 | Strobe margin | dump switch open to strobe, at the switch gates | at least 5 ns | 10.1 | 14.2 | 15.7 | 8.71 | extracted core |
-| Window margin | falling edge to dump switch closing, at the switch gates | at least 10 ns | 18.5 | 25.6 | 28.2 | 15.9 | extracted core |
+| Window margin | falling edge to dump switch closing, at the switch gates | at least 10 ns | 18.5 | 25.7 | 28.2 | 15.9 | extracted core |
 | Comparator decision | 1 mV overdrive at 0.6 and 1.2 V | at most 20 ns | 0.87 | 1.48 | 1.29 | 0.65 | schematic |
 | Bias settling | pd fall to nbias within 1 mV of final | at most 1 us | 0.50 | 0.49 | 0.56 | 0.54 | schematic |
 | Wake-up | pd fall to the latest of ready, nbias within 1 mV and va within 1 mV while rst is high | at most 5 us | 1.65 | 1.65 | 1.65 | 1.65 | extracted core |
 
 ## Electrical characteristics
 
-The figures below come from the clean-clone CI run of commit 760f4fe, which ran `signoff run`
+The figures below come from the clean-clone CI run of commit @RUN@, which ran `signoff run`
 on signoff/mimtally.toml and signoff/core.toml. An empty cell is a corner at which the row is
 not run. "Extracted core" marks a bench whose deck holds the core as extracted from its layout
 (capacitance only) beside schematic comparators, bias and phases. "Schematic" marks a block
@@ -201,27 +201,33 @@ model/mimtally.py with its parameters from block benches at the same corner.
 
 | Parameter | Condition | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Packet discontinuity | worse of an up and a down step, six clocks each, before trim | at most 2% of a packet | 0.076 | 0.354 | 0.461 | 0.668 | extracted core |
-| Packet discontinuity, core configuration | signoff/core.toml, as above | at most 2% of a packet | 0.080 | 0.355 | 0.461 | 0.671 | extracted core |
-| Packet discontinuity, mismatch | worst of 25 fixed-seed samples | at most 2% of a packet | | 1.10 | 1.20 | | extracted core |
-| Miscount | 0 to 60 nA ramp over 100 clocks after ready | at most 0 clocks | 0 | 0 | 0 | 0 | extracted core |
-| Headroom | least distance of va, S and both packet plates from either rail over the ramp | at least 0.2 V | 0.498 | 0.349 | 0.326 | 0.637 | extracted core |
-| Phase margin, integrating | Cf, photodiode, 200 fF and both comparator inputs, the lower of Cp on and off S | at least 55 deg | 80.6 | 93.6 | 82.9 | 69.8 | extracted core |
-| Phase margin, reset | real reset switch closed | at least 45 deg | 58.9 | 51.7 | 61.0 | 50.7 | extracted core |
-| Loop bandwidth | the lower of Cp on and off S | at least 7 MHz | 9.05 | 14.0 | 7.38 | 7.35 | extracted core |
+| Packet discontinuity | worse of an up and a down step, six clocks each, before trim | at most 2% of a packet | 0.066 | 0.091 | 0.046 | 0.076 | extracted core |
+| Packet discontinuity, iref 1.8 and 2.2 uA | as above | at most 2% of a packet | 0.085, 0.053 | 0.085, 0.097 | 0.076, 0.021 | 0.103, 0.051 | extracted core |
+| Packet discontinuity, core configuration | signoff/core.toml, as above | at most 2% of a packet | 0.065 | 0.089 | 0.038 | 0.089 | extracted core |
+| Packet discontinuity, mismatch | worst of 25 fixed-seed samples | at most 2% of a packet | | 0.93 | 0.90 | | extracted core |
+| Packet discontinuity, mismatch, 3 sigma | signed, worse step, mean + 3 sigma of 25 samples | at most 2% of a packet | | 1.19 | 1.30 | 1.29 | extracted core |
+| Packet discontinuity, mismatch, each step | signed, mean - 3 sigma and mean + 3 sigma of 25 samples, up; down | -2 to 2% of a packet | | -0.99, 0.89; -0.99, 0.85 | -0.98, 0.89; -0.92, 1.02 | -1.05, 0.87; -0.93, 1.03 | extracted core |
+| Residual on S at dump switch opening | worse of up and down, iref 2 uA; 1.8 and 2.2 uA | at most 0.05% of a packet | 0.0005; 0.0010, 0.0001 | 0.0117; 0.0140, 0.0100 | 0.0021; 0.0034, 0.0013 | 0.0032; 0.0043, 0.0018 | extracted core |
+| Miscount | 0 to 60 nA ramp over 100 clocks after ready | at most 0 clocks | 0 | @CNT@ | 0 | 0 | extracted core |
+| Headroom | least distance of va, S and both packet plates from either rail over the ramp | at least 0.2 V | 0.505 | @HR@ | 0.348 | 0.663 | extracted core |
+| Phase margin, integrating | Cf, photodiode, 200 fF and both comparator inputs, the lower of Cp on and off S | at least 55 deg | 80.2 | 93.2 | 82.6 | 69.3 | extracted core |
+| Phase margin, integrating, iref 1.8 and 2.2 uA | as above | at least 55 deg | 78.0, 82.3 | 90.7, 95.4 | 80.4, 84.7 | 67.7, 70.8 | extracted core |
+| Phase margin, reset | real reset switch closed | at least 45 deg | 58.3 | 51.6 | 60.4 | 49.9 | extracted core |
+| Phase margin, reset, iref 1.8 and 2.2 uA | as above | at least 45 deg | 57.6, 57.9 | 55.7, 46.9 | 59.9, 59.9 | 47.5, 52.0 | extracted core |
+| Loop bandwidth | the lower of Cp on and off S | at least 7 MHz | 9.01 | 14.1 | 7.42 | 7.29 | extracted core |
 | Reset switch | closed, at 0.9 V | at most 300 ohm | 45 | 240 | 125 | 29 | extracted core |
 | Active power | vdda, 20 clocks at 60 nA | at most 220 uW | 153.5 | | | | extracted core |
 | Power-down current | vdda and iref, clock running | at most 2 uA | | | | 0.233 | extracted core |
-| OTA DC gain | va at 0.9 V | at least 80 dB | 88.8 | 88.7 | 86.3 | 80.9 | schematic |
+| OTA DC gain | the least of va = 0.45, 0.9 and 1.35 V | at least 80 dB | 85.4 | 78.9 (not met) | 69.5 (not met) | 79.7 (not met) | schematic |
 | OTA offset | systematic, magnitude | at most 2.4 mV | 0.026 | 0.036 | 0.074 | 0.052 | schematic |
 | OTA offset, mismatch | worst of 25 fixed-seed samples | at most 2.4 mV | | 1.91 | 1.94 | | schematic |
 | Comparator kickback | on va | at most 10 mV | 3.75 | 3.89 | 5.84 | 1.84 | schematic |
 | Comparator offset | systematic, magnitude | at most 20 mV | 0.055 | 0.055 | 0.043 | 0.079 | schematic |
 | Comparator offset, mismatch | worse of up and down, worst of 25 samples | at most 20 mV | | 6.62 | 7.93 | | schematic |
-| Model residue | worst of x against the transistors over the ramp | at most 1% of a packet | 0.465 | 0.115 | 0.196 | 0.088 | model |
-| Model count | count difference at the end of the ramp | at most 0 counts | 0 | 0 | 0 | 0 | model |
-| Input-referred noise (stretch) | .noise at va, no packet events, 100 kHz to 1 GHz, an estimate | at most 300 e- rms | 1135 | | | | extracted core |
-| Dynamic range (stretch) | 511 packets over the noise floor with the dark current's shot noise | at least 110 dB | 110.91 | 111.38 | 96.98 | 95.82 | model |
+| Model residue | worst residue against the transistors over the ramp and the fall where counts agree | at most 1% of a packet | 0.247 | 0.186 | 0.151 | 0.144 | model |
+| Model count | clocks whose counts differ over the ramp and the fall, less those within 2 mV of a threshold | at most 0 counts | 0 | 0 | 0 | 0 | model |
+| Input-referred noise (stretch) | .noise at va, no packet events, 100 kHz to 1 GHz, an estimate | at most 300 e- rms | 1167 | | | | extracted core |
+| Dynamic range (stretch) | 511 packets over the rms of 2000 two-sample dark readings of the model's noisy record | at least 110 dB | 108.35 | 108.41 | 96.27 | 94.89 | model |
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
 figure is an estimate from .noise with the loop held between packet events. It leaves out the
@@ -230,15 +236,15 @@ of kT·Cp), so a reading that moves n packets carries that noise n times over, a
 The model carries it packet by packet (Model). Stretch rows are printed and gate nothing.
 
 The controller is judged by its RTL bench in Icarus and by the kit's stock OpenROAD flow for
-sky130hd, timed at the flow's slow and fast corners with a 5% derate. The figures below come
-from the clean-clone CI run of commit 760f4fe.
+sky130hd, timed at the flow's slow and fast corners and at the cold slow corner with a 5% derate. The figures below come
+from the clean-clone CI run of commit @RUN@.
 
 | Parameter | Condition | Limit | Figure | Source |
 |---|---|---|---|---|
 | Failed checks | self-checking bench against a reference model | 0 | 0 | RTL |
 | Unknown outputs after reset | reset test | 0 | 0 | RTL |
-| Routing, DRC and antenna violations | routed | 0 | 0 | routed netlist |
-| Worst slack, slow corner | setup or hold, 5% derate | at least 0 ns | 0.749 | routed netlist |
+| Routing, DRC, antenna, slew and capacitance violations | routed, every timed corner | 0 | 0 | routed netlist |
+| Worst slack, slow corners | setup or hold at ss_100C_1v60 and ss_n40C_1v60, 5% derate | at least 0 ns | 0.749 | routed netlist |
 | Worst slack, fast corner | setup or hold, 5% derate | at least 0 ns | 0.235 | routed netlist |
 
 The shortest bench of each block was also run outside CI at seven crossings of the supply,
@@ -250,22 +256,27 @@ doc/crossings.rst holds those results.
 model/mimtally.py steps the column one clock at a time: the charge into S moves va by g·ΔQ
 with the loop's lag, the comparators decide at the strobe instant less their preamplifier's
 delay, the count saturates at both ends, and a packet moves va by r_up·Vs or r_dn·Vs and
-carries off the current times carry_s. The model bench measures the parameters at each corner
-on the extracted core with short noiseless decks (one column with the dump requests from
-sources, the comparators with va from a source, the OTA and .noise), runs the transistor ramp
-beside them and compares the two. The figures below come from the clean-clone CI run of
-commit 760f4fe.
+carries off the current times carry_s. With its noise on, each sample carries the .noise
+estimate and the noise below its band, the record the dark current's shot noise, and each
+packet moved the kT/C of its precharge. The model bench measures the parameters at each
+corner on the extracted core with short noiseless decks (one column with the dump requests
+from sources, the comparators with va from a source, an AC run for the feedback factor, the
+OTA and .noise), runs the transistor ramp and a 20-clock fall beside them, and compares the
+model with both clock by clock. The figures below were printed by the model bench in the
+clean-clone CI run of commit c3a03c3, the same design as that of the tables above.
 
 | Parameter | Meaning | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| g (V/pC) | charge gain from S to va | 2.3548 | 2.0602 | 2.0601 | 2.7062 |
-| r_up, r_dn | packet ratios, up and down | 0.99902, 0.99771 | 1.00008, 1.00232 | 0.99934, 1.00262 | 0.99734, 0.99120 |
-| lag (ns) | va's lag behind a steady current | 7.20 | 6.57 | 9.10 | 8.62 |
-| carry (ns, up and down) | charge a packet carries off, per ampere flowing | 4.07, 3.88 | 3.83, 3.74 | 5.37, 5.34 | 4.45, 4.48 |
-| strobe edge, decision delay (ns) | clock edge to strobe, and the decision's offset from it | 10.84, -12.70 | 15.33, -13.90 | 16.70, -18.72 | 9.22, -11.42 |
+| g (V/pC) | charge gain from S to va | 2.2368 | 1.9600 | 1.9600 | 2.5660 |
+| r_up, r_dn | packet ratios, up and down | 0.99901, 0.99845 | 0.99931, 0.99802 | 1.00000, 0.99946 | 0.99861, 0.99795 |
+| beta | feedback factor with plate A on S | 0.233 | 0.242 | 0.240 | 0.227 |
+| lag (ns) | va's lag behind a steady current | 7.17 | 6.56 | 9.07 | 8.37 |
+| carry (ns, up and down) | charge a packet carries off, per ampere flowing | 4.37, 4.19 | 4.10, 3.99 | 5.85, 5.69 | 5.12, 4.98 |
+| strobe edge, decision delay (ns) | clock edge to strobe, and the decision's offset from it | 10.84, -12.59 | 15.33, -13.61 | 16.70, -18.62 | 9.22, -11.63 |
 | vos_up, vos_dn (mV) | comparator thresholds from vrefp and vrefn at the decision | -0.140, -0.145 | -0.151, -0.047 | -0.140, -0.048 | -0.140, -0.143 |
-| dark current (pA) | junction at 0.9 V plus the core's own leakage into S | 6.1 | 0.9 | 5329 | 5329 |
-| qn, below band, dark shot (e-) | terms of the noise floor | 1135, 89, 204 | 1248, 89, 84 | 1407, 0, 6421 | 1113, 0, 5596 |
+| dark current (pA) | junction at 0.9 V plus the core's own leakage into S | 2.8 | 2.1 | 5332 | 5327 |
+| qn, below band, dark shot, kT/C a packet (e-) | terms of the noise | 1167, 95, 141, 380 | 1281, 87, 130, 358 | 1447, 0, 6587, 468 | 1149, 0, 5750, 408 |
+| q_read (e-) | rms of 2000 two-sample dark readings | 1635 | 1853 | 7499 | 6702 |
 
 ## Curves
 
@@ -273,21 +284,19 @@ commit 760f4fe.
 
 The ramp bench counts a photocurrent rising from 0 to 60 nA over 100 clocks on the extracted
 core at tt. The plot shows va, the count m and x = m + λ less its first sample, read at the
-sample instants. It was made by `make ramp` and committed with e2e53e4; the ramp deck, the
-cells and the controller have not changed since, and the layout script's one later change
-(8355e15) kept the same geometry.
+sample instants. It was made by `make ramp` on the redrawn core (design of c3a03c3).
 
 ![model residue at tt](model_residue_tt.png)
 
 The model against the transistors over the same ramp at tt: x = m + λ from both, and their
 difference. The model is driven by the photocurrent that the ramp deck programs and by the dark
 current measured at the corner, with its parameters from the model bench's block benches on
-the extracted core. It was made by `make model-params` and committed with dace109.
+the extracted core. It was made by `make model-params` on the redrawn core (design of c3a03c3).
 
 ![noise at tt](noise_tt.png)
 
 The noise density at va with no packet events, and its integral as charge on Cf, come from the
-noise bench at tt on the extracted core, made by `make noise-plot` and committed with ee1a2d6. Most of
+noise bench at tt on the extracted core, made by `make noise-plot` on the redrawn core (design of c3a03c3). Most of
 the noise power lies above the loop crossover, where the compensation zero flattens
 the OTA's gain (doc/failures/ota-noise.rst).
 
@@ -298,50 +307,62 @@ too long for a transistor run. The plot shows x less its best straight line agai
 in % of a span, with the residue noise off (lines) and on (dots). The bow comes from the charge
 that each packet carries off in proportion to the current, which rises along the ramp. It was
 made by `make model-records` from the parameter files in model/params, which `make
-model-params` wrote from the model bench at each of the four corners, both committed with
-dace109, and
-doc/model_records.rst holds its tables.
+model-params` wrote from the model bench at each of the four corners on the redrawn core,
+and doc/model_records.rst holds its tables.
 
 ![model dynamic range](model_dr.png)
 
-The dynamic range is 20·log10 of 511 packets over the charge noise floor, which holds the
-.noise estimate, the noise below its band and the dark current's shot noise over the record.
-It was made by `make model-records` from the same parameter files.
+The dynamic range is 20·log10 of 511 packets over q_read, the rms of 2000 seeded dark
+readings of the model's noisy record, each the difference of two samples over the time that
+511 packets take at 60 nA. It was made by `make model-records` from the same parameter files.
 
 ![core layout](core_layout.png)
 
-The plot of the drawn core is made by `make layout-plot` from build/gds/core.gds and was
-committed with 971c247; the layout script's later change (8355e15) kept the same geometry.
-Cp and Cf share a 4 x 4 common-centroid array of MIM units (rows ABBA, BAAB, BAAB, ABBA),
-with the packet switches and plate A's dummy below it, the reset switch to the right of the
-array and the OTA beyond it.
+The plot of the drawn core is made by `make layout-plot` from build/gds/core.gds, on the
+redrawn core. Cp and Cf are identical units in one common-centroid array (rows ABBA, BAAB,
+BAAB, ABBA) inside a ring of dummy units, with the packet switches and plate A's dummy below
+it, the reset switch to the right of the array and the OTA beyond it.
 
 ## What is not met
 
 The items below stand in signoff/pending, and their figures come from the clean-clone CI run
-of commit 760f4fe. No release is cut while a binding row or an unbuilt part
-stands there. A stretch row is printed and gates nothing.
+of commit @RUN@ and from `make crossings`. No release is cut while a binding row or an
+unbuilt part stands there. A stretch row is printed and gates nothing.
 
 | Item | Kind | Limit | Figure | Status |
 |---|---|---|---|---|
-| Input-referred noise | stretch row, tt | at most 300 e- rms | 1135 at tt | not met |
-| Dynamic range | stretch row, model | at least 110 dB | 110.91, 111.38, 96.98, 95.82 dB at tt, ss_cold, ss_hot, ff_hot | met at tt and ss_cold, not at ss_hot and ff_hot |
+| OTA DC gain over the swing | project row, every corner | at least 80 dB | 85.4, 78.9, 69.5, 79.7 dB at tt, ss_cold, ss_hot, ff_hot; 63.5 dB at ff, 1.62 V, 125 C | met at tt only |
+| Reset-loop phase margin at 1.8 uA of iref | crossing ss, 1.62 V, 125 C, low R and C | at least 45 deg | 44.15 deg | not met; met from about 1.85 uA |
+| Input-referred noise | stretch row, tt | at most 300 e- rms | 1167 at tt | not met |
+| Dynamic range | stretch row, model | at least 110 dB | 108.35, 108.41, 96.27, 94.89 dB at tt, ss_cold, ss_hot, ff_hot | not met |
+
+At 1.62 V the OTA's output device has 0.27 V across it at va = 1.35 V, against a saturation
+voltage near 0.26 V at ss_hot, so the gain falls to 69.5 dB there. With a feedback factor
+near 0.24 that leaves a static error of about 0.1% of the residue span, and only near the top
+of va's swing. Three changes of the output device were run and none was kept
+(doc/failures/ota-gain-swing.rst). A fix needs a second stage that swings within 0.2 V of a
+1.62 V rail, with the layout following.
+
+Every bias current follows iref, and at the slow, hot crossing with low resistors and
+capacitors the reset loop's margin falls below 45 degrees at 1.8 uA. It needs more
+second-stage current or Rz and Cc retuned (doc/failures/iref-reset-margin.rst).
 
 The noise estimate is about four times the stretch row. Three recorded attempts on the OTA's
 compensation and second stage (doc/failures/ota-noise.rst) lowered it by less than a fifth on
 the schematic, and each cost the margin of another row, so the OTA as drawn was kept. The
 analysis there puts the floor of this OTA with a single-pole roll-off near 460 e-, so the row
-needs a different OTA, with the noise power above the loop crossover removed and a lower
-in-band density at the same loop bandwidth.
+needs a different OTA or a band-limited hold before the residue is sampled.
 
-At 125 C the dynamic range is bound by the photodiode's own dark current, about 5.3 nA from the
-kit's n+/p-well junction of the benches, whose shot noise over the 0.9 to 1.2 ms that 511
-packets take at 60 nA is 5,600 to 6,400 electrons, four to five times the macro's own noise.
-That alone limits the range to about 97 dB whatever the macro does, so no design change was
-tried on it.
+A reading is the difference of two samples, so the .noise estimate enters it twice, and the
+dynamic range at tt is 108.35 dB. At 125 C it is bound by the photodiode's own dark current,
+about 5.3 nA from the kit's n+/p-well junction of the benches, whose shot noise over the
+1.0 to 1.3 ms that 511 packets take at 60 nA is 5,700 to 6,600 electrons, with the kT/C of the
+45 packets that it moves. That alone limits the range to about 97 dB whatever the macro does,
+so no design change was tried on it.
 
-The step and ramp testbenches exceed the CPU budgets that the README gives under Benches.
-Neither was shortened, since the clocks that they simulate are what their rows judge.
+The step, ramp and model testbenches exceed the CPU budgets that the README gives under
+Benches, and so does the whole of CI. None was shortened, since the clocks that they simulate
+are what their rows judge.
 
 The comparators, the bias and the phase generator are not drawn, and their figures come from
 schematics with estimated wire loads. Photocurrents above 60 nA, a vddd that differs from vdda,
