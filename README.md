@@ -49,8 +49,8 @@ with up and dn both high nothing moves and nothing is counted.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit @RUN@ with an empty
-HOME, which ran `make test` (the controller's logic bench, @TESTS@ pytest tests and `signoff
+Every figure below comes from one `.ci/run` on a clean clone of commit d8a673c with an empty
+HOME, which ran `make test` (the controller's logic bench, 203 pytest tests and `signoff
 run` on signoff/core.toml and signoff/mimtally.toml) over the corners tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). The core is the
 extracted layout (capacitance only) of the redrawn array in every bench that holds it. The
@@ -65,8 +65,8 @@ and 2.2 uA of iref, and its cell gives both figures; every other row runs at 2 u
 | Row | Bench | Netlist | Limit | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|---|---|
 | count_typ | ramp | extracted core | at most 0 | clocks | 0 | | | |
-| count | ramp | extracted core | at most 0 | clocks | 0 | @CNT@ | 0 | 0 |
-| headroom | ramp | extracted core | at least 0.2 | V | 0.505 | @HR@ | 0.348 | 0.663 |
+| count | ramp | extracted core | at most 0 | clocks | 0 | 0 | 0 | 0 |
+| headroom | ramp | extracted core | at least 0.2 | V | 0.505 | 0.330 | 0.348 | 0.663 |
 | disc | step | extracted core | at most 2 | % | 0.066 | 0.091 | 0.046 | 0.076 |
 | disc_core (signoff/core.toml) | step | extracted core | at most 2 | % | 0.065 | 0.089 | 0.038 | 0.089 |
 | disc_mismatch, worst of 25 samples | step | extracted core | at most 2 | % | | 0.93 | 0.90 | |
@@ -109,7 +109,7 @@ and 2.2 uA of iref, and its cell gives both figures; every other row runs at 2 u
 | bias_settle | bias | schematic | at most 1 | us | 0.50 | 0.49 | 0.56 | 0.54 |
 
 The verdict of that run is SIGNOFF PASS for signoff/core.toml (DRC clean in KLayout and Magic,
-LVS matched with 100 devices and 16 ports, the layout fault caught) and @VERDICT@ for
+LVS matched with 100 devices and 16 ports, the layout fault caught) and SIGNOFF OPEN for
 signoff/mimtally.toml. Every row of the specification is met at its corners, and so is every
 project row but ota_gain, which is missed at ss_cold, ss_hot and ff_hot now that it takes the
 least gain over va's swing (at 1.62 V the output device leaves the saturation region near
@@ -120,9 +120,10 @@ at ss_hot), the count-wrap fault by logic (13516 failed checks) and the missing 
 disc (11.6 to 11.8 % at every corner). Two stretch rows, which gate nothing, are not met:
 noise at tt, and dynamic_range at every corner, now that it is read from two-sample readings
 of the model's records (finding 27 of doc/design_review.rst). They stand in signoff/pending
-too. The whole `.ci/run` took @CITIME@ s of wall time on 8 cores, over its 30 minutes (Benches).
-An earlier clean-clone run of c3a03c3, the same design, gave the same value of every row at
-every corner and sample, and SIGNOFF ERROR, because the ramp at ss_cold ran past its
+too. The whole `.ci/run` took 2617 s of wall time on 8 cores, over its 30 minutes (Benches).
+An earlier clean-clone run of c3a03c3, the same design, gave the same value of every row
+that it measured at every corner and sample, and SIGNOFF ERROR, because the ramp at ss_cold
+ran past its
 10-minute time-out with the whole of CI on the machine; the ramp's time-out is now 25
 minutes.
 
@@ -291,7 +292,7 @@ an ideal current beside a kit n+/p-well diode of 527 um2, 200 fF of kit MIM on v
 controller from its RTL in d_cosim under Icarus with its outputs through kit buffers. Every
 bench that holds the core simulates its extracted netlist. Measurement scripts under
 scripts/ are tested by pytest under tests/python. CPU time is the user time of one `signoff
-sim signoff/mimtally.toml BENCH --corner tt` run on the decks of @RUN@, one ngspice thread a
+sim signoff/mimtally.toml BENCH --corner tt` run on the decks of d8a673c, one ngspice thread a
 run, with at most three other such runs on the machine (/usr/bin/time over the whole
 process tree; the loop and step benches run their two iref variants too, and their figure
 is a third of the total). The last column is the wall time of each bench at tt in the CI run
@@ -299,17 +300,17 @@ of c3a03c3, from its run folder's files, with the whole of CI on the machine.
 
 | Bench | What it runs | Figures | CPU at tt | Wall at tt in CI |
 |---|---|---|---|---|
-| ramp | the whole circuit, 0 to 60 nA over 100 clocks after ready | miscount, miscount_step, headroom_v | @CPU_ramp@ | 566 s |
-| step | two columns with 60 nA out of and into S, six clocks after ready | disc_pct (worse of disc_up_pct and disc_dn_pct), disc_signed_pct with disc_up_signed_pct and disc_dn_signed_pct, settle_pct (worse of up and down), strobe_margin_ns, window_margin_ns | @CPU_step@ | 170 s |
-| loop | AC loop gain at the OTA output by Tian's double injection: Cp off S, Cp on S, reset switch closed | pm_deg, pm_reset_deg, loop_bw_mhz, reset_switch_ohm | @CPU_loop@ | 23 s |
-| wake | 3 us of power-down, then release | wake_us, bias_settle_us, va_settle_us, iref_settle_us | @CPU_wake@ | 48 s |
-| power | 10 us of power-down with the clock running, then 20 clocks at 60 nA | pd_ua, active_uw | @CPU_power@ | 201 s |
-| noise | .noise at va with no packet events, 100 kHz to 1 GHz, times the feedback capacitance that an AC run of the same deck measures | cf_ff, qn_e | @CPU_noise@ | 9 s |
-| ota | OTA schematic alone with its loads, gain at va = 0.45, 0.9 and 1.35 V | ota_gain_db (the least), ota_gain_lo_db, ota_gain_mid_db, ota_gain_hi_db, ota_offset_mv, loop and reset margins, ota_idd_ua | @CPU_ota@ | 22 s |
-| comparator | both comparators at 0.6 V and 1.2 V, offset search, then decisions at the found threshold plus and minus 1 mV | cmp_delay_ns, cmp_kick_mv, cmp_offset_mv, cmp_power_uw | @CPU_comparator@ | 24 s |
-| phases | phases with estimated loads through up, down, both and reset cycles | t_no_ns, strobe_margin_ns, window_margin_ns, phases_overlap | @CPU_phases@ | 40 s |
-| bias | bias with the OTA's sinks as load | nbias_v, bias_settle_us, bias_pd_na | @CPU_bias@ | under 1 s |
-| model | the charge, threshold, feedback factor, ota and noise decks and the fall one after another beside the ramp, then the model (command bench, every corner) | residue_err_pct, count_diff, count_clocks_marginal, count_clocks_differ, q_read_e, dr_db and the model's parameters | @CPU_model@ | 649 s |
+| ramp | the whole circuit, 0 to 60 nA over 100 clocks after ready | miscount, miscount_step, headroom_v | 335 s | 566 s |
+| step | two columns with 60 nA out of and into S, six clocks after ready | disc_pct (worse of disc_up_pct and disc_dn_pct), disc_signed_pct with disc_up_signed_pct and disc_dn_signed_pct, settle_pct (worse of up and down), strobe_margin_ns, window_margin_ns | 93 s | 170 s |
+| loop | AC loop gain at the OTA output by Tian's double injection: Cp off S, Cp on S, reset switch closed | pm_deg, pm_reset_deg, loop_bw_mhz, reset_switch_ohm | 13 s | 23 s |
+| wake | 3 us of power-down, then release | wake_us, bias_settle_us, va_settle_us, iref_settle_us | 48 s | 48 s |
+| power | 10 us of power-down with the clock running, then 20 clocks at 60 nA | pd_ua, active_uw | 99 s | 201 s |
+| noise | .noise at va with no packet events, 100 kHz to 1 GHz, times the feedback capacitance that an AC run of the same deck measures | cf_ff, qn_e | 6 s | 9 s |
+| ota | OTA schematic alone with its loads, gain at va = 0.45, 0.9 and 1.35 V | ota_gain_db (the least), ota_gain_lo_db, ota_gain_mid_db, ota_gain_hi_db, ota_offset_mv, loop and reset margins, ota_idd_ua | 8 s | 22 s |
+| comparator | both comparators at 0.6 V and 1.2 V, offset search, then decisions at the found threshold plus and minus 1 mV | cmp_delay_ns, cmp_kick_mv, cmp_offset_mv, cmp_power_uw | 16 s | 24 s |
+| phases | phases with estimated loads through up, down, both and reset cycles | t_no_ns, strobe_margin_ns, window_margin_ns, phases_overlap | 32 s | 40 s |
+| bias | bias with the OTA's sinks as load | nbias_v, bias_settle_us, bias_pd_na | 2 s | under 1 s |
+| model | the charge, threshold, feedback factor, ota and noise decks and the fall one after another beside the ramp, then the model (command bench, every corner) | residue_err_pct, count_diff, count_clocks_marginal, count_clocks_differ, q_read_e, dr_db and the model's parameters | 600 s (340 s of wall time, two threads) | 649 s |
 | logic | the controller's bench and reset test in Icarus (command bench, no corners) | failures, unknown | under 1 s | 1 s |
 | flow | the stock OpenROAD flow and three OpenSTA sessions (command bench, no corners, two threads) | violations, slack_slow_ns, slack_fast_ns | 203 s | 282 s |
 
@@ -326,7 +327,7 @@ simulates 100 clocks of one column, and the model bench runs that ramp again bes
 block decks and the 20-clock fall, since benches share no results. None was shortened, since
 the four reset clocks, the six clocks of the step, the hundred of the ramp and the fall's
 down packets are what their rows judge. The whole of `.ci/run` on a clean clone took
-@CITIME@ s of wall time on 8 cores, over its 30 minutes: it now runs 87 step runs (four
+2617 s of wall time on 8 cores, over its 30 minutes: it now runs 87 step runs (four
 corners, the two iref values at each, and 25 mismatch samples at ss_cold, ss_hot and ff_hot)
 against 54 before.
 

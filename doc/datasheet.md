@@ -171,7 +171,7 @@ clk. pd cuts a dump at once, without waiting for the clock.
 
 ### Timing characteristics
 
-The figures below come from the clean-clone CI run of commit @RUN@.
+The figures below come from the clean-clone CI run of commit d8a673c.
 
 | Parameter | Condition | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -185,7 +185,7 @@ The figures below come from the clean-clone CI run of commit @RUN@.
 
 ## Electrical characteristics
 
-The figures below come from the clean-clone CI run of commit @RUN@, which ran `signoff run`
+The figures below come from the clean-clone CI run of commit d8a673c, which ran `signoff run`
 on signoff/mimtally.toml and signoff/core.toml. An empty cell is a corner at which the row is
 not run. "Extracted core" marks a bench whose deck holds the core as extracted from its layout
 (capacitance only) beside schematic comparators, bias and phases. "Schematic" marks a block
@@ -208,8 +208,8 @@ model/mimtally.py with its parameters from block benches at the same corner.
 | Packet discontinuity, mismatch, 3 sigma | signed, worse step, mean + 3 sigma of 25 samples | at most 2% of a packet | | 1.19 | 1.30 | 1.29 | extracted core |
 | Packet discontinuity, mismatch, each step | signed, mean - 3 sigma and mean + 3 sigma of 25 samples, up; down | -2 to 2% of a packet | | -0.99, 0.89; -0.99, 0.85 | -0.98, 0.89; -0.92, 1.02 | -1.05, 0.87; -0.93, 1.03 | extracted core |
 | Residual on S at dump switch opening | worse of up and down, iref 2 uA; 1.8 and 2.2 uA | at most 0.05% of a packet | 0.0005; 0.0010, 0.0001 | 0.0117; 0.0140, 0.0100 | 0.0021; 0.0034, 0.0013 | 0.0032; 0.0043, 0.0018 | extracted core |
-| Miscount | 0 to 60 nA ramp over 100 clocks after ready | at most 0 clocks | 0 | @CNT@ | 0 | 0 | extracted core |
-| Headroom | least distance of va, S and both packet plates from either rail over the ramp | at least 0.2 V | 0.505 | @HR@ | 0.348 | 0.663 | extracted core |
+| Miscount | 0 to 60 nA ramp over 100 clocks after ready | at most 0 clocks | 0 | 0 | 0 | 0 | extracted core |
+| Headroom | least distance of va, S and both packet plates from either rail over the ramp | at least 0.2 V | 0.505 | 0.330 | 0.348 | 0.663 | extracted core |
 | Phase margin, integrating | Cf, photodiode, 200 fF and both comparator inputs, the lower of Cp on and off S | at least 55 deg | 80.2 | 93.2 | 82.6 | 69.3 | extracted core |
 | Phase margin, integrating, iref 1.8 and 2.2 uA | as above | at least 55 deg | 78.0, 82.3 | 90.7, 95.4 | 80.4, 84.7 | 67.7, 70.8 | extracted core |
 | Phase margin, reset | real reset switch closed | at least 45 deg | 58.3 | 51.6 | 60.4 | 49.9 | extracted core |
@@ -237,7 +237,7 @@ The model carries it packet by packet (Model). Stretch rows are printed and gate
 
 The controller is judged by its RTL bench in Icarus and by the kit's stock OpenROAD flow for
 sky130hd, timed at the flow's slow and fast corners and at the cold slow corner with a 5% derate. The figures below come
-from the clean-clone CI run of commit @RUN@.
+from the clean-clone CI run of commit d8a673c.
 
 | Parameter | Condition | Limit | Figure | Source |
 |---|---|---|---|---|
@@ -326,7 +326,7 @@ it, the reset switch to the right of the array and the OTA beyond it.
 ## What is not met
 
 The items below stand in signoff/pending, and their figures come from the clean-clone CI run
-of commit @RUN@ and from `make crossings`. No release is cut while a binding row or an
+of commit d8a673c and from `make crossings`. No release is cut while a binding row or an
 unbuilt part stands there. A stretch row is printed and gates nothing.
 
 | Item | Kind | Limit | Figure | Status |
