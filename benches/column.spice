@@ -7,7 +7,7 @@
 * the macro's reference current, 2 uA, 10% either way; a row's at = {iref = [...]} overrides it
 .param iref=2u
 
-.subckt column vdda vddd vss clk_src pd_src pdin va clk pd up_logic dn_logic rst_logic dump_up_logic dump_dn_logic
+.subckt column vdda vddd vss clk_src pd_src pdin va clk pd up_logic dn_logic over_logic rst_logic dump_up_logic dump_dn_logic
 
 * references: ideal sources through 1 kohm with 10 pF, like a shared reference buffer
 vmid_source vmid_s vss 0.9
@@ -32,7 +32,7 @@ viref_sense mirror_out iref 0
 xclk_buffer clk_src vss vss vddd vddd clk sky130_fd_sc_hd__buf_2
 xpd_buffer pd_src vss vss vddd vddd pd sky130_fd_sc_hd__buf_2
 
-xafe vdda vss clk pd iref vmid vrefp vrefn pdin va rst dump_up dump_dn up dn afe
+xafe vdda vss clk pd iref vmid vrefp vrefn pdin va rst dump_up dump_dn up dn over afe
 
 * adc input, 200 fF of kit mim
 xadc va vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -40,6 +40,7 @@ xadc va vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 * comparator outputs into kit gates, controller outputs through kit buffers
 xup_load up vss vss vddd vddd up_logic sky130_fd_sc_hd__buf_2
 xdn_load dn vss vss vddd vddd dn_logic sky130_fd_sc_hd__buf_2
+xover_load over vss vss vddd vddd over_logic sky130_fd_sc_hd__buf_2
 xrst_buffer rst_logic vss vss vddd vddd rst sky130_fd_sc_hd__buf_2
 xdump_up_buffer dump_up_logic vss vss vddd vddd dump_up sky130_fd_sc_hd__buf_2
 xdump_dn_buffer dump_dn_logic vss vss vddd vddd dump_dn sky130_fd_sc_hd__buf_2

@@ -16,13 +16,13 @@ vsense pdin photodiode 0
 iphoto photodiode 0 pwl(0 0 11.75u 0 11.76u 60n)
 xphoto 0 photodiode sky130_fd_pr__diode_pw2nd_05v5 area=527 perim=92
 
-xcolumn vdda vddd 0 clk_src pd_src pdin va clk pd up dn rst dump_up dump_dn column
+xcolumn vdda vddd 0 clk_src pd_src pdin va clk pd up dn over rst dump_up dump_dn column
 
 .include controller.spice
 
 .control
 set num_threads=1
-save vdda vdda#branch v.xcolumn.viref_sense#branch ready count0 count1 count2
+save vdda vdda#branch v.xcolumn.viref_sense#branch clk_src ready olf count0 count1 count2
 tran 5n 23u
 
 * power-down: the last 2 us of 10 us
@@ -36,5 +36,7 @@ meas tran vdda_active_current avg vdda#branch from=12.75u to=22.75u
 meas tran vdda_volts find v(vdda) at=12.75u
 let active_uw = -vdda_active_current * vdda_volts * 1e6
 echo "active_uw = $&active_uw"
+
+wrdata olf.dat clk_src ready olf
 .endc
 .end

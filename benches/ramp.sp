@@ -36,7 +36,7 @@ xcf8 cf_test 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 set num_threads=1
 save vdda clk_src va pdin xcolumn.vmid xcolumn.vrefp vsense#branch vcf_test#branch
 + xcolumn.xafe.xcore.plate_a xcolumn.xafe.xcore.plate_b
-+ ready ovf count0 count1 count2 count3 count4 count5 count6 count7 count8 count9
++ ready ovf olf count0 count1 count2 count3 count4 count5 count6 count7 count8 count9
 * 2 ns output grid for the clock samples; the time step itself is limited to 10 ns
 tran 2n 53.3u 0 10n
 
@@ -71,6 +71,8 @@ if from_vdd < from_vss
   let headroom_v = from_vdd
 end
 echo "headroom_v = $&headroom_v"
+
+wrdata olf.dat clk_src ready olf
 
 * charge from the photodiode (source and junction), then a 1 ns grid for the count check
 let charge = integ(vsense#branch)

@@ -22,7 +22,7 @@ vpd pd_src 0 pwl(0 0 5n 0 6n {vddd} 0.1u {vddd} 0.101u 0)
 vsense_up pdin_up photodiode_up 0
 iphoto_up photodiode_up 0 pwl(0 0 2.06u 0 2.07u 310n 2.3u 310n 2.31u 60n)
 xphoto_up 0 photodiode_up sky130_fd_pr__diode_pw2nd_05v5 area=527 perim=92
-xup vdda vddd 0 clk_src pd_src pdin_up va_up clk_up pd_up up_up dn_up rst_up dump_up_up dump_dn_up column
+xup vdda vddd 0 clk_src pd_src pdin_up va_up clk_up pd_up up_up dn_up over_up rst_up dump_up_up dump_dn_up column
 
 * down instance: the same current into s, with 40 fC before the first sample. The residue
 * after reset sits 0.05 to 0.45 packet below vmid over corners and crossings (the reset
@@ -31,7 +31,7 @@ xup vdda vddd 0 clk_src pd_src pdin_up va_up clk_up pd_up up_up dn_up rst_up dum
 vsense_dn pdin_dn photodiode_dn 0
 iphoto_dn 0 photodiode_dn pwl(0 0 2.06u 0 2.07u 230n 2.3u 230n 2.31u 60n)
 xphoto_dn 0 photodiode_dn sky130_fd_pr__diode_pw2nd_05v5 area=527 perim=92
-xdn vdda vddd 0 clk_src pd_src pdin_dn va_dn clk_dn pd_dn up_dn dn_dn rst_dn dump_up_dn dump_dn_dn column
+xdn vdda vddd 0 clk_src pd_src pdin_dn va_dn clk_dn pd_dn up_dn dn_dn over_dn rst_dn dump_up_dn dump_dn_dn column
 
 * both controllers from their rtl in one d_cosim instance, bridges under 1 ns. They share the
 * up column's clk and pd, as the columns of a sensor share theirs: d_cosim drops inputs queued
@@ -56,7 +56,7 @@ save clk_src va_up va_dn xup.vmid xup.vrefp xdn.vmid xdn.vrefp ready_up ready_dn
 + count_dn0 count_dn1 count_dn2 count_dn3 count_dn4 count_dn5 count_dn6 count_dn7 count_dn8 count_dn9
 + clk_up xup.xafe.strobe xup.xafe.p_as xup.xafe.xcore.as_b
 + clk_dn xdn.xafe.strobe xdn.xafe.p_bs xdn.xafe.xcore.bs_b
-+ pdin_up pdin_dn vdda
++ pdin_up pdin_dn vdda olf_up olf_dn
 * 2 ns output grid for the clock samples; the time step itself is limited to 10 ns
 tran 2n 5.6u 0 10n
 rusage time
@@ -113,10 +113,12 @@ let s_dn = v(pdin_dn) - v(xdn.vmid)
 wrdata settle_up.dat clk_src ready_up vdda xup.xafe.p_as xup.xafe.xcore.as_b s_up vs_up
 wrdata settle_dn.dat clk_src ready_dn vdda xdn.xafe.p_bs xdn.xafe.xcore.bs_b s_dn vs_dn
 
-linearize clk_src va_up xup.vmid vs_up ready_up count_up0 count_up1 count_up2 count_up3 count_up4 count_up5 count_up6 count_up7 count_up8 count_up9
+linearize clk_src va_up xup.vmid vs_up ready_up olf_up count_up0 count_up1 count_up2 count_up3 count_up4 count_up5 count_up6 count_up7 count_up8 count_up9
 wrdata step_up.dat clk_src va_up xup.vmid vs_up ready_up count_up0 count_up1 count_up2 count_up3 count_up4 count_up5 count_up6 count_up7 count_up8 count_up9
+wrdata olf_up.dat clk_src ready_up olf_up
 setplot tran1
-linearize clk_src va_dn xdn.vmid vs_dn ready_dn count_dn0 count_dn1 count_dn2 count_dn3 count_dn4 count_dn5 count_dn6 count_dn7 count_dn8 count_dn9
+linearize clk_src va_dn xdn.vmid vs_dn ready_dn olf_dn count_dn0 count_dn1 count_dn2 count_dn3 count_dn4 count_dn5 count_dn6 count_dn7 count_dn8 count_dn9
 wrdata step_dn.dat clk_src va_dn xdn.vmid vs_dn ready_dn count_dn0 count_dn1 count_dn2 count_dn3 count_dn4 count_dn5 count_dn6 count_dn7 count_dn8 count_dn9
+wrdata olf_dn.dat clk_src ready_dn olf_dn
 .endc
 .end

@@ -16,7 +16,8 @@ import re
 
 import numpy as np
 
-from waveforms import read_figure, read_wrdata, run_folder, sample_clocks
+from olf_clocks import read_clocks
+from waveforms import print_flagged, read_figure, read_wrdata, run_folder, sample_clocks
 
 COLUMNS = ["clk", "va", "vmid", "vs", "charge", "ready", "ovf"] + [f"count{bit}" for bit in range(10)]
 CLOCKS = 100
@@ -93,6 +94,7 @@ def main(run_dir):
     print(f"count_final = {sampled['count'][-1]}")
     print(f"residue_first = {sampled['residue'][0]:.4f}")
     print(f"ovf_end = {int(trace['ovf'][-1] > 0.5)}")
+    print_flagged("olf", read_clocks(os.path.join(run_dir, "olf.dat")))
 
 
 if __name__ == "__main__":

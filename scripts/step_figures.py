@@ -16,7 +16,8 @@ import os
 
 import numpy as np
 
-from waveforms import SAMPLE_BEFORE_EDGE, edges, read_wrdata, run_folder, sample_clocks, sample_instants
+from olf_clocks import read_clocks
+from waveforms import SAMPLE_BEFORE_EDGE, edges, print_flagged, read_wrdata, run_folder, sample_clocks, sample_instants
 
 COLUMNS = ["clk", "va", "vmid", "vs", "ready"] + [f"count{bit}" for bit in range(10)]
 SETTLE_COLUMNS = ["clk", "ready", "vdda", "gate", "gate_b", "s", "vs"]
@@ -128,6 +129,11 @@ def main(run_dir):
     print(f"settle_up_pct = {100 * settle_up:.6f}")
     print(f"settle_dn_pct = {100 * settle_down:.6f}")
     print(f"settle_pct = {100 * max(abs(settle_up), abs(settle_down)):.6f}")
+    olf_up = read_clocks(os.path.join(run_dir, "olf_up.dat"))
+    olf_down = read_clocks(os.path.join(run_dir, "olf_dn.dat"))
+    print_flagged("olf_up", olf_up)
+    print_flagged("olf_dn", olf_down)
+    print(f"olf_clocks = {len(olf_up) + len(olf_down)}")
 
 
 if __name__ == "__main__":

@@ -92,3 +92,29 @@ def run_folder(script):
     if not directory:
         sys.exit(f"{script}: no run folder (SIGNOFF_DIR or an argument)")
     return directory
+
+
+def flagged_clocks(trace, name="olf"):
+    """Indices (from 0, the first after ready) of the sample instants at which a 0/1 V flag
+    was set, over every clock after ready that the record holds."""
+    time = trace["time"]
+    low, high = np.min(trace["clk"]), np.max(trace["clk"])
+    falling = edges(time, trace["clk"], (low + high) / 2, rising=False)
+    ready = edges(time, trace["ready"], 0.5, rising=True)
+    if len(ready) == 0:
+        raise ValueError("ready never rises")
+    instants = falling[falling > ready[0] + 1e-9] - SAMPLE_BEFORE_EDGE
+    if len(instants) == 0:
+        raise ValueError("no clock after ready")
+    held = np.searchsorted(time, instants, side="right") - 1
+    flag = np.asarray(trace[name], dtype=float)[held]
+    if np.any((flag > 0.2) & (flag < 0.8)):
+        raise ValueError(f"{name} between levels at a sample")
+    return [int(index) for index in np.nonzero(flag > 0.5)[0]]
+
+
+def print_flagged(prefix, clocks):
+    """The flag's clocks as the benches print them: a count figure and the list."""
+    listed = " ".join(str(clock) for clock in clocks) if clocks else "none"
+    print(f"{prefix}_clocks_list: {listed}")
+    print(f"{prefix}_clocks = {len(clocks)}")

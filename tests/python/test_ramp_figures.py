@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import olf_clocks
 import ramp_figures
 from synthetic import macro_trace, ramp, write_wrdata
 from waveforms import sample_clocks
@@ -52,8 +53,11 @@ def cells(wiring="Cw1 pdin va 4.0e-14", unit=UNIT, units=8):
                       "Cw3 va vss 3f", ".ends core"]) + "\n"
 
 
-def run_folder_with(tmp_path, trace, cf_ff, cells_text):
+def run_folder_with(tmp_path, trace, cf_ff, cells_text, olf=None):
     write_wrdata(tmp_path / "ramp.dat", trace, ramp_figures.COLUMNS)
+    flag = {"time": trace["time"], "clk": trace["clk"], "ready": trace["ready"],
+            "olf": np.zeros_like(trace["time"]) if olf is None else olf}
+    write_wrdata(tmp_path / "olf.dat", flag, olf_clocks.COLUMNS)
     (tmp_path / "run.log").write_text(f"cf_ff = {cf_ff}\n")
     (tmp_path / "cells.spice").write_text(cells_text)
     (tmp_path / "run.sp").write_text(DECK)
@@ -129,3 +133,30 @@ def test_garbled_data_fails(tmp_path):
 def test_short_run_fails():
     with pytest.raises(ValueError):
         figures(macro_trace(ramp, clocks=50))
+
+
+def test_main_prints_the_clocks_with_olf_set(tmp_path, capsys):
+    trace = macro_trace(ramp)
+    ready = trace["time"][np.nonzero(trace["ready"] > 0.5)[0][0]]
+    # set just after the third falling edge after ready, so that the samples from the fourth
+    # clock on (index 3, of 102 in the record) see it
+    olf = (trace["time"] > ready + 3 * 500e-9 + 2e-9).astype(float)
+    run_folder_with(tmp_path, trace, 360, cells(), olf=olf)
+    ramp_figures.main(str(tmp_path))
+    printed = capsys.readouterr().out
+    assert "olf_clocks = 99\n" in printed
+    assert "olf_clocks_list: 3 4 5 " in printed
+
+
+def test_main_prints_no_olf_clock_on_a_clear_flag(tmp_path, capsys):
+    run_folder_with(tmp_path, macro_trace(ramp), 360, cells())
+    ramp_figures.main(str(tmp_path))
+    printed = capsys.readouterr().out
+    assert "olf_clocks = 0\n" in printed and "olf_clocks_list: none" in printed
+
+
+def test_missing_olf_record_fails(tmp_path):
+    run_folder_with(tmp_path, macro_trace(ramp), 360, cells())
+    (tmp_path / "olf.dat").unlink()
+    with pytest.raises(OSError):
+        ramp_figures.main(str(tmp_path))

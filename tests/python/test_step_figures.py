@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import olf_clocks
 import step_figures
 from synthetic import macro_trace, write_wrdata
 
@@ -200,11 +201,15 @@ def test_settling_fails_without_a_dump_or_with_a_lone_gate():
         step_figures.settling(trace, step_figures.CLOCKS)
 
 
-def write_instances(folder, settle_up, settle_down):
+def write_instances(folder, settle_up, settle_down, olf_dn_from=None):
     write_wrdata(folder / "step_up.dat", macro_trace(constant, clocks=6, residue0=0.1, packet_ratio=1.01),
                  step_figures.COLUMNS)
     write_wrdata(folder / "step_dn.dat", macro_trace(lambda t: -constant(t), clocks=6, residue0=-0.1,
                                                      packet_ratio=0.985), step_figures.COLUMNS)
+    for name, flag_from in (("olf_up.dat", None), ("olf_dn.dat", olf_dn_from)):
+        trace = macro_trace(constant, clocks=6)
+        trace["olf"] = np.zeros_like(trace["time"]) if flag_from is None else (trace["time"] > flag_from) * 1.0
+        write_wrdata(folder / name, trace, olf_clocks.COLUMNS)
     for name, kick in (("settle_up.dat", settle_up), ("settle_dn.dat", settle_down)):
         trace, _ = settle_trace({4: kick}, step=0.25e-9)
         write_wrdata(folder / name, trace, step_figures.SETTLE_COLUMNS)
@@ -214,7 +219,7 @@ def test_main_prints_signed_and_settling_figures(tmp_path, capsys):
     write_instances(tmp_path, 0.09, -0.18)
     step_figures.main(str(tmp_path))
     printed = capsys.readouterr().out
-    figures = dict(line.split(" = ") for line in printed.strip().splitlines())
+    figures = dict(line.split(" = ") for line in printed.strip().splitlines() if " = " in line)
     assert float(figures["disc_pct"]) == pytest.approx(1.5)
     # the up packet 1% large and the down packet 1.5% short: x rises less across both steps
     assert float(figures["disc_up_signed_pct"]) == pytest.approx(-1.0)
@@ -228,7 +233,7 @@ def test_main_prints_signed_and_settling_figures(tmp_path, capsys):
 def test_main_settling_worse_of_up_and_down_in_both_orders(tmp_path, capsys):
     write_instances(tmp_path, -0.18, 0.09)
     step_figures.main(str(tmp_path))
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines() if " = " in line)
     assert float(figures["settle_pct"]) == pytest.approx(-float(figures["settle_up_pct"]))
     assert float(figures["settle_pct"]) == pytest.approx(0.2, rel=0.05)
 
@@ -243,3 +248,14 @@ def test_missing_or_garbled_settle_file_fails(tmp_path):
     (tmp_path / "settle_up.dat").write_text("\n".join(line.rsplit(" ", 2)[0] for line in text) + "\n")
     with pytest.raises(ValueError):
         step_figures.main(str(tmp_path))
+
+
+def test_main_counts_the_olf_clocks_of_either_instance(tmp_path, capsys):
+    # ready at 2.75 us in the synthetic column: olf set after its second falling edge after
+    # ready is seen at the samples from index 2 on, of 8 in the record
+    write_instances(tmp_path, 0.09, 0.09, olf_dn_from=3.752e-6)
+    step_figures.main(str(tmp_path))
+    printed = capsys.readouterr().out
+    assert "olf_up_clocks = 0\n" in printed
+    assert "olf_dn_clocks = 6\n" in printed and "olf_dn_clocks_list: 2 3 4 5 6 7\n" in printed
+    assert "olf_clocks = 6\n" in printed
