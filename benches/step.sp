@@ -36,17 +36,17 @@ xdn vdda vddd 0 clk_src pd_src pdin_dn va_dn clk_dn pd_dn up_dn dn_dn rst_dn dum
 * both controllers from their rtl in one d_cosim instance, bridges under 1 ns. They share the
 * up column's clk and pd, as the columns of a sensor share theirs: d_cosim drops inputs queued
 * in a time step that one controller's output cuts short, so the two must change together.
-ain [dn_dn up_dn dn_up up_up pd_up clk_up] [ddn2 dup2 ddn1 dup1 dpd1 dclk1] to_logic
+ain [over_dn dn_dn up_dn over_up dn_up up_up pd_up clk_up] [dover2 ddn2 dup2 dover1 ddn1 dup1 dpd1 dclk1] to_logic
 .model to_logic adc_bridge in_low=0.8 in_high=0.8 rise_delay=1e-10 fall_delay=1e-10
-acontrollers [ddn2 dup2 dpd1 dclk1 ddn1 dup1 dpd1 dclk1]
-+ [ovf2 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 ready2 dump_dn2 dump_up2 rst2
-+  ovf1 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 ready1 dump_dn1 dump_up1 rst1] controllers
+acontrollers [dover2 ddn2 dup2 dpd1 dclk1 dover1 ddn1 dup1 dpd1 dclk1]
++ [olf2 ovf2 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 ready2 dump_dn2 dump_up2 rst2
++  olf1 ovf1 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 ready1 dump_dn1 dump_up1 rst1] controllers
 .model controllers d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller_x2.vvp"] delay=1e-10
 aout [rst1 dump_up1 dump_dn1 rst2 dump_up2 dump_dn2] [rst_up dump_up_up dump_dn_up rst_dn dump_up_dn dump_dn_dn] to_volts
 .model to_volts dac_bridge out_low=0 out_high={vddd} t_rise=2e-10 t_fall=2e-10
-aread [ready1 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 ready2 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0]
-+ [ready_up count_up9 count_up8 count_up7 count_up6 count_up5 count_up4 count_up3 count_up2 count_up1 count_up0
-+  ready_dn count_dn9 count_dn8 count_dn7 count_dn6 count_dn5 count_dn4 count_dn3 count_dn2 count_dn1 count_dn0] to_read
+aread [ready1 olf1 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 ready2 olf2 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0]
++ [ready_up olf_up count_up9 count_up8 count_up7 count_up6 count_up5 count_up4 count_up3 count_up2 count_up1 count_up0
++  ready_dn olf_dn count_dn9 count_dn8 count_dn7 count_dn6 count_dn5 count_dn4 count_dn3 count_dn2 count_dn1 count_dn0] to_read
 .model to_read dac_bridge out_low=0 out_high=1 t_rise=1e-10 t_fall=1e-10
 
 .control

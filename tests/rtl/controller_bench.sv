@@ -9,6 +9,8 @@ module controller_bench;
     logic       pd = 1'b1;
     logic       up = 1'b0;
     logic       dn = 1'b0;
+    logic over = 1'b0;
+    logic olf;
     logic       rst, dump_up, dump_dn, ready, ovf;
     logic [9:0] count;
 

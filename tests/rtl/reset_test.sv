@@ -12,21 +12,22 @@ module reset_test;
     logic       pd = 1'b0;
     logic       up = 1'b0;
     logic       dn = 1'b0;
-    logic       rst, dump_up, dump_dn, ready, ovf;
+    logic       over = 1'b0;
+    logic       rst, dump_up, dump_dn, ready, ovf, olf;
     logic [9:0] count;
 
     controller dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 
-    logic [14:0] outputs;
-    logic [14:0] unknown_bits = '0;
+    logic [15:0] outputs;
+    logic [15:0] unknown_bits = '0;
     int          instants = 0;
     string       stage = "pd high";
     bit          sampling = 1'b0;
     realtime     first_instant, ready_time, last_instant;
 
-    assign outputs = {ovf, count, ready, dump_dn, dump_up, rst};
+    assign outputs = {olf, ovf, count, ready, dump_dn, dump_up, rst};
 
     function automatic string bit_name(input int index);
         case (index)
@@ -35,13 +36,14 @@ module reset_test;
             2: return "dump_dn";
             3: return "ready";
             14: return "ovf";
+            15: return "olf";
             default: return $sformatf("count[%0d]", index - 4);
         endcase
     endfunction
 
-    function automatic int ones(input logic [14:0] bits);
+    function automatic int ones(input logic [15:0] bits);
         int total = 0;
-        for (int i = 0; i < 15; i++) total += (bits[i] === 1'b1);
+        for (int i = 0; i < 16; i++) total += (bits[i] === 1'b1);
         return total;
     endfunction
 
@@ -53,7 +55,7 @@ module reset_test;
             instants++;
             if (instants == 1) first_instant = $realtime;
             last_instant = $realtime;
-            for (int i = 0; i < 15; i++) begin
+            for (int i = 0; i < 16; i++) begin
                 if ($isunknown(outputs[i]) && !unknown_bits[i]) begin
                     unknown_bits[i] = 1'b1;
                     $display("unknown %s at %t (%s)", bit_name(i), $realtime, stage);
@@ -88,7 +90,7 @@ module reset_test;
         #(PERIOD / 4);
         sampling = 1'b0;
 
-        $display("checked 15 output bits at %0d instants, every %t from %t to %t: pd rising at %t and high for 3 falling edges, then the 4 reset edges and 8 clocks with up and dn driven",
+        $display("checked 16 output bits at %0d instants, every %t from %t to %t: pd rising at %t and high for 3 falling edges, then the 4 reset edges and 8 clocks with up and dn driven",
                  instants, STEP, first_instant, last_instant, PD_RISE);
         if (ready_time > 0) $display("ready rose at %t", ready_time);
         else $display("ready never rose");
