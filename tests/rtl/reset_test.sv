@@ -12,7 +12,7 @@ module reset_test;
     logic       pd = 1'b0;
     logic       up = 1'b0;
     logic       dn = 1'b0;
-    logic       over = 1'b0;
+    logic       over = 1'b1;
     logic       rst, dump_up, dump_dn, ready, ovf, olf;
     logic [9:0] count;
 
@@ -81,16 +81,19 @@ module reset_test;
         repeat (4) @(negedge clk);
         stage = "after ready";
 
-        // comparators change after the strobe, following the rising edge
+        // the comparators change after the strobe, following the rising edge, and the overload
+        // detector 5 to 10 ns after the falling edge; it was high through power-down and reset
         for (int clock = 0; clock < 8; clock++) begin
+            #7ns over = clock >= 4;
             @(posedge clk);
             #30ns {up, dn} = 2'(clock % 4);
+            @(negedge clk);
         end
         @(negedge clk);
         #(PERIOD / 4);
         sampling = 1'b0;
 
-        $display("checked 16 output bits at %0d instants, every %t from %t to %t: pd rising at %t and high for 3 falling edges, then the 4 reset edges and 8 clocks with up and dn driven",
+        $display("checked 16 output bits at %0d instants, every %t from %t to %t: pd rising at %t and high for 3 falling edges, then the 4 reset edges and 8 clocks with up, dn and over driven",
                  instants, STEP, first_instant, last_instant, PD_RISE);
         if (ready_time > 0) $display("ready rose at %t", ready_time);
         else $display("ready never rose");
