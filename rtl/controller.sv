@@ -21,7 +21,7 @@ module controller (
     localparam int RELEASE_FLOPS = 2;
     localparam int COUNTED_EDGES = RESET_EDGES - RELEASE_FLOPS;
 
-    logic [RELEASE_FLOPS-1:0] release_sync;
+    logic [RELEASE_FLOPS-1:0] released;
     logic                     reset;
     logic [$clog2(COUNTED_EDGES)-1:0] reset_edges;
     logic                     step_up;
@@ -29,12 +29,14 @@ module controller (
 
     // pd sets the reset at once, but its release reaches the other registers only through
     // these two flops, so pd may fall anywhere in the clock. Their edges count among the four.
+    // The first loads rst, which is high throughout the reset, and then holds itself, so that
+    // its data pin has a timed path where a tied-off input would have none.
     always_ff @(negedge clk or posedge pd) begin
-        if (pd) release_sync <= '1;
-        else release_sync <= {release_sync[RELEASE_FLOPS-2:0], 1'b0};
+        if (pd) released <= '0;
+        else released <= {released[RELEASE_FLOPS-2:0], released[0] | rst};
     end
 
-    assign reset = release_sync[RELEASE_FLOPS-1];
+    assign reset = ~released[RELEASE_FLOPS-1];
 
     // both comparators high is a fault of the analog side: no packet, no count
     assign step_up   = up & ~dn;

@@ -2,16 +2,23 @@
 """Figures of the flow bench from its routing DRC count and one OpenSTA log a corner.
 
 Corners whose names start with slow make slack_slow_ns, those that start with fast make
-slack_fast_ns; each is the worst setup or hold slack over its corners. Slew, capacitance and
-antenna violations of every corner count in violations with the routing DRC markers.
+slack_fast_ns; each is the worst setup, hold, recovery or removal slack over its corners.
+Recovery and removal come from the worst paths of the asynchronous group that the log's
+report_checks printed. Slew, capacitance and antenna violations of every corner count in
+violations with the routing DRC markers.
 """
 import re
 import sys
 
 FIGURE = re.compile(r"^(\w+) = (-?[0-9]+(?:\.[0-9]+)?)\s*$", re.MULTILINE)
 ANTENNA = re.compile(r"ANT-0002\] Found ([0-9]+) net violations")
+PATH_GROUP = re.compile(r"^Path Group: (\S+)\s*$", re.MULTILINE)
+PATH_TYPE = re.compile(r"^Path Type: (max|min)\s*$", re.MULTILINE)
+PATH_SLACK = re.compile(r"^\s*(-?[0-9]+\.[0-9]+)\s+slack \((?:MET|VIOLATED)\)\s*$", re.MULTILINE)
+ASYNC_CHECKS = {"max": "recovery", "min": "removal"}
 PER_CORNER = ("setup_ns", "hold_ns", "slew_violations", "cap_violations", "cells",
               "die_width_um", "die_height_um")
+SLACKS = ("setup_ns", "hold_ns", "recovery_ns", "removal_ns")
 
 
 class FlowError(Exception):
@@ -37,6 +44,31 @@ def read_corner(path):
     if len(antennas) != 1:
         raise FlowError(f"{path}: {len(antennas)} antenna counts, one expected")
     found["antenna_nets"] = int(antennas[0])
+    found.update(async_slacks(path, text))
+    return found
+
+
+def async_slacks(path, text):
+    """Recovery and removal slack: the one max and the one min path of the asynchronous group."""
+    found = {}
+    for block in text.split("Startpoint:")[1:]:
+        groups = PATH_GROUP.findall(block)
+        if groups != ["asynchronous"]:
+            continue
+        kinds = PATH_TYPE.findall(block)
+        slacks = PATH_SLACK.findall(block)
+        if len(kinds) != 1 or len(slacks) != 1:
+            raise FlowError(f"{path}: an asynchronous path without one type and one slack")
+        check = ASYNC_CHECKS[kinds[0]]
+        if f"library {check} time" not in block:
+            raise FlowError(f"{path}: the asynchronous {kinds[0]} path is not a {check} check")
+        name = f"{check}_ns"
+        if name in found:
+            raise FlowError(f"{path}: two {check} paths")
+        found[name] = float(slacks[0])
+    missing = [f"{check}_ns" for check in ASYNC_CHECKS.values() if f"{check}_ns" not in found]
+    if missing:
+        raise FlowError(f"{path}: no {', '.join(missing)} path reported")
     return found
 
 
@@ -50,7 +82,7 @@ def figures(drc, corners):
         raise FlowError(f"corners {sorted(corners)} lack a slow or a fast one")
 
     def worst(names):
-        return min(min(corners[name]["setup_ns"], corners[name]["hold_ns"]) for name in names)
+        return min(corners[name][slack] for name in names for slack in SLACKS)
 
     electrical = sum(int(corners[name]["slew_violations"] + corners[name]["cap_violations"])
                      for name in corners)
@@ -61,8 +93,8 @@ def figures(drc, corners):
         "slack_fast_ns": worst(fast),
     }
     for name in corners:
-        out[f"setup_{name}_ns"] = corners[name]["setup_ns"]
-        out[f"hold_{name}_ns"] = corners[name]["hold_ns"]
+        for slack in SLACKS:
+            out[f"{slack[:-3]}_{name}_ns"] = corners[name][slack]
     out["drc_errors"] = drc
     out["antenna_nets"] = antennas
     out["electrical_violations"] = electrical

@@ -3,12 +3,30 @@ import pytest
 import flow_figures
 
 
-def timing_log(tmp_path, name, setup, hold, slew=0, cap=0, antennas=0, extra=""):
+def path_report(group, kind, check, slack):
+    status = "MET" if slack >= 0 else "VIOLATED"
+    return (f"Startpoint: released[1]$_DFF_NP0_\n"
+            f"            (falling edge-triggered flip-flop clocked by clk)\n"
+            f"Endpoint: count[3]$_DFFE_NN0P_ ({check} check against falling-edge clock clk)\n"
+            f"Path Group: {group}\n"
+            f"Path Type: {kind}\n\n"
+            f"   0.101  750.703 ^ count[3]$_DFFE_NN0P_/CLK_N (sky130_fd_sc_hd__dfrtn_1)\n"
+            f"   0.205  750.971   library {check} time\n"
+            f"          750.971   data required time\n"
+            f"-----------------------------------------------------------\n"
+            f"{slack:16.3f}   slack ({status})\n\n\n")
+
+
+def timing_log(tmp_path, name, setup, hold, slew=0, cap=0, antennas=0, extra="",
+               recovery=497.831, removal=1.500):
     path = tmp_path / f"timing_{name}.log"
     path.write_text(
-        "Startpoint: dump_up_reg\n"
-        "slack (MET)\n"
-        f"setup_ns = {setup:.3f}\n"
+        "[INFO ORD-0030] Using 1 thread(s).\n"
+        + path_report("asynchronous", "max", "recovery", recovery)
+        + path_report("clk", "max", "setup", setup)
+        + path_report("asynchronous", "min", "removal", removal)
+        + path_report("clk", "min", "hold", hold)
+        + f"setup_ns = {setup:.3f}\n"
         f"hold_ns = {hold:.3f}\n"
         f"slew_violations = {slew}\n"
         f"cap_violations = {cap}\n"
@@ -20,8 +38,10 @@ def timing_log(tmp_path, name, setup, hold, slew=0, cap=0, antennas=0, extra="")
     return str(path)
 
 
-def run(tmp_path, drc, corners):
-    read = {name: flow_figures.read_corner(timing_log(tmp_path, name, *values))
+def run(tmp_path, drc, corners, asynchronous=None):
+    asynchronous = asynchronous or {}
+    read = {name: flow_figures.read_corner(timing_log(tmp_path, name, *values,
+                                                      **asynchronous.get(name, {})))
             for name, values in corners.items()}
     return flow_figures.figures(drc, read)
 
@@ -104,3 +124,72 @@ def test_command_line(tmp_path, capsys):
     assert "violations = 0\n" in printed
     with pytest.raises(flow_figures.FlowError):
         flow_figures.main(["x", f"slow={slow}", f"fast={fast}"])
+
+
+def test_recovery_and_removal_are_read_per_corner(tmp_path):
+    out = run(tmp_path, 0, {"slow": (2.343, 0.628), "fast": (4.101, 0.198)},
+              {"slow": {"recovery": 497.947, "removal": 1.005},
+               "fast": {"recovery": 499.281, "removal": 0.403}})
+    assert out["recovery_slow_ns"] == pytest.approx(497.947)
+    assert out["removal_slow_ns"] == pytest.approx(1.005)
+    assert out["recovery_fast_ns"] == pytest.approx(499.281)
+    assert out["removal_fast_ns"] == pytest.approx(0.403)
+    assert out["slack_slow_ns"] == pytest.approx(0.628)
+    assert out["slack_fast_ns"] == pytest.approx(0.198)
+
+
+@pytest.mark.parametrize("removal, recovery, expected", [
+    (0.150, 497.8, 0.150),
+    (0.900, 497.8, 0.628),
+    (0.900, 0.050, 0.050),
+    (0.900, -0.300, -0.300),
+    (-0.020, 497.8, -0.020),
+])
+def test_slack_slow_takes_recovery_and_removal(tmp_path, removal, recovery, expected):
+    out = run(tmp_path, 0, {"slow": (2.343, 0.628), "slow_cold": (1.875, 0.700),
+                            "fast": (4.101, 0.198)},
+              {"slow_cold": {"recovery": recovery, "removal": removal}})
+    assert out["slack_slow_ns"] == pytest.approx(expected)
+    assert out["slack_fast_ns"] == pytest.approx(0.198)
+
+
+def test_slack_fast_takes_its_removal(tmp_path):
+    out = run(tmp_path, 0, {"slow": (2.0, 0.7), "fast": (4.0, 0.9)},
+              {"fast": {"removal": 0.12}, "slow": {"removal": 0.95}})
+    assert out["slack_fast_ns"] == pytest.approx(0.12)
+    assert out["slack_slow_ns"] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("check", ["recovery", "removal"])
+def test_missing_asynchronous_path_fails(tmp_path, check):
+    path = timing_log(tmp_path, "slow", 2.0, 0.7)
+    text = open(path).read()
+    kind = "max" if check == "recovery" else "min"
+    block = path_report("asynchronous", kind, check, 497.831 if kind == "max" else 1.500)
+    assert block in text
+    open(path, "w").write(text.replace(block, ""))
+    with pytest.raises(flow_figures.FlowError, match=f"{check}_ns"):
+        flow_figures.read_corner(path)
+
+
+def test_asynchronous_path_of_the_wrong_check_fails(tmp_path):
+    path = timing_log(tmp_path, "slow", 2.0, 0.7)
+    text = open(path).read()
+    open(path, "w").write(text.replace("library removal time", "library hold time"))
+    with pytest.raises(flow_figures.FlowError, match="removal"):
+        flow_figures.read_corner(path)
+
+
+def test_two_recovery_paths_fail(tmp_path):
+    path = timing_log(tmp_path, "slow", 2.0, 0.7,
+                      extra=path_report("asynchronous", "max", "recovery", 480.0))
+    with pytest.raises(flow_figures.FlowError, match="two recovery"):
+        flow_figures.read_corner(path)
+
+
+def test_asynchronous_path_without_slack_fails(tmp_path):
+    path = timing_log(tmp_path, "slow", 2.0, 0.7)
+    text = open(path).read()
+    open(path, "w").write(text.replace("1.500   slack (MET)", "nan   slack (MET)"))
+    with pytest.raises(flow_figures.FlowError, match="asynchronous"):
+        flow_figures.read_corner(path)
