@@ -6,9 +6,9 @@ module controller_bench;
     localparam logic [31:0] OVER_SEED = 32'h0b5e_55ed;
     localparam realtime PERIOD = 500ns;
 
-    // pd falling less than this before a falling edge may miss that edge in the first release
-    // flop, so silicon may raise ready one edge late. The kit's set flop has a recovery time
-    // of at most 0.6 ns in its slow Liberty corners, at 5 ns slews on both pins.
+    // the first release flop's recovery window: where pd fell less than this before the first
+    // falling edge, the model lets ready come one edge late, as silicon may, although the RTL
+    // always makes that edge
     localparam realtime RECOVERY_WINDOW = 0.6ns;
 
     // releases of pd, measured from a falling edge, across the clock and just either side of
