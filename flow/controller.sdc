@@ -15,8 +15,9 @@ set_input_delay -clock clk -max 40.0 [get_ports {up dn}]
 set_input_delay -clock clk -min 0.0 [get_ports {up dn}]
 
 # The overload detector decides 5 to 10 ns after a falling edge and is captured at the next
-# one. Its delays are referred to the falling edge, so that the hold check is made at the edge
-# that its change follows so closely, not at one 250 ns earlier.
+# one, so its delays are referred to the falling edge. Referred to the rising edge, as up and
+# dn are, 40 ns would place its change 210 ns before a falling edge, and no hold check would
+# be made at the edge that it follows by 5 ns.
 set_input_delay -clock clk -clock_fall -max 40.0 [get_ports over]
 set_input_delay -clock clk -clock_fall -min 0.0 [get_ports over]
 
