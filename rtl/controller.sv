@@ -17,7 +17,7 @@ module controller (
 
     localparam logic signed [9:0] COUNT_MAX = 10'sd511;
     localparam logic signed [9:0] COUNT_MIN = -10'sd512;
-    localparam int RESET_EDGES = 4;
+    localparam int RESET_EDGES = 5;
     localparam int RELEASE_FLOPS = 2;
     localparam int COUNTED_EDGES = RESET_EDGES - RELEASE_FLOPS;
 
@@ -28,7 +28,9 @@ module controller (
     logic                     step_down;
 
     // pd sets the reset at once, but its release reaches the other registers only through
-    // these two flops, so pd may fall anywhere in the clock. Their edges count among the four.
+    // these two flops, so pd may fall anywhere in the clock. Their edges count among the five,
+    // so that reset holds for four whole clocks after the first edge: released just before an
+    // edge, four edges left the integrator still settling from the bias's wake-up.
     // The first loads rst, which is high throughout the reset, and then holds itself, so that
     // its data pin has a timed path where a tied-off input would have none.
     always_ff @(negedge clk or posedge pd) begin

@@ -55,7 +55,7 @@ module controller_bench;
 
     // reference model
     int model_count = 0;
-    int model_reset_edges = 4;
+    int model_reset_edges = 5;
     bit model_rst = 1'b1;
     bit model_ready = 1'b0;
     bit model_dump_up = 1'b0;
@@ -88,11 +88,11 @@ module controller_bench;
     int phase_releases = 0;
     int window_releases = 0;
     int late_readies = 0;
-    int ready_edges[6] = '{0, 0, 0, 0, 0, 0};
+    int ready_edges[7] = '{0, 0, 0, 0, 0, 0, 0};
 
     task automatic model_power_down();
         model_count = 0;
-        model_reset_edges = 4;
+        model_reset_edges = 5;
         model_rst = 1'b1;
         model_ready = 1'b0;
         model_dump_up = 1'b0;
@@ -108,7 +108,7 @@ module controller_bench;
         model_rst = 1'b0;
         model_ready = 1'b1;
         ready_events++;
-        if (edges_since_release < 6) ready_edges[edges_since_release]++;
+        if (edges_since_release < 7) ready_edges[edges_since_release]++;
     endtask
 
     task automatic model_falling_edge();
@@ -163,8 +163,8 @@ module controller_bench;
         end
     endtask
 
-    // a release in the recovery window may end reset at the fourth edge or the fifth; the
-    // model follows whichever the controller shows just after the fourth
+    // a release in the recovery window may end reset at the fifth edge or the sixth; the
+    // model follows whichever the controller shows just after the fifth
     task automatic settle_release();
         if (!release_undecided) return;
         release_undecided = 1'b0;
@@ -396,9 +396,9 @@ module controller_bench;
                  ready_events);
         $display("covered %0d over decisions after ready, %0d olf sets, %0d reset edges with over high",
                  over_decisions, olf_sets, over_in_reset);
-        $display("covered %0d releases at %0d phases (%0d within %t before an edge), ready at the 4th edge %0d times, the 5th %0d times, late %0d times",
-                 phase_releases, PHASES, window_releases, RECOVERY_WINDOW, ready_edges[4],
-                 ready_edges[5], late_readies);
+        $display("covered %0d releases at %0d phases (%0d within %t before an edge), ready at the 5th edge %0d times, the 6th %0d times, late %0d times",
+                 phase_releases, PHASES, window_releases, RECOVERY_WINDOW, ready_edges[5],
+                 ready_edges[6], late_readies);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -78,7 +78,7 @@ module reset_test;
         @(posedge clk);
         #100ns pd = 1'b0;
         stage = "reset clocks";
-        repeat (4) @(negedge clk);
+        repeat (5) @(negedge clk);
         stage = "after ready";
 
         // the comparators change after the strobe, following the rising edge, and the overload
@@ -93,7 +93,7 @@ module reset_test;
         #(PERIOD / 4);
         sampling = 1'b0;
 
-        $display("checked 16 output bits at %0d instants, every %t from %t to %t: pd rising at %t and high for 3 falling edges, then the 4 reset edges and 8 clocks with up, dn and over driven",
+        $display("checked 16 output bits at %0d instants, every %t from %t to %t: pd rising at %t and high for 3 falling edges, then the 5 reset edges and 8 clocks with up, dn and over driven",
                  instants, STEP, first_instant, last_instant, PD_RISE);
         if (ready_time > 0) $display("ready rose at %t", ready_time);
         else $display("ready never rose");
