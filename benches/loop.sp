@@ -4,7 +4,7 @@ mimtally loop: phase margin of the integrator loop with its real loads, opened a
 .include ../cells/core.spice
 .include ../cells/comparator.spice
 
-.param inject_v=1 inject_i=0 cp_on=0 reset_on=0
+.param inject_v=1 inject_i=0 plate_a_on=0 plate_b_on=0 reset_on=0
 * the macro's reference current, 2 uA, 10% either way
 .param iref=2u
 
@@ -33,13 +33,14 @@ xcore vdda 0 vmid vrefp vrefn s va x nbias 0 rst p_pre p_as p_am p_bm p_bs core
 vinject va x dc 0 ac {inject_v}
 iinject 0 x dc 0 ac {inject_i}
 
-* phases held: cp on s as in an up dump, or every switch open; reset switch closed or open
+* phases held: plate a on s with plate b on vmid as in an up dump, plate b on s with plate a
+* on vmid as in a down dump, or every switch open; reset switch closed or open
 vrst rst 0 {reset_on*vdd}
 vpre p_pre 0 0
-vas p_as 0 {cp_on*vdd}
-vam p_am 0 0
-vbm p_bm 0 {cp_on*vdd}
-vbs p_bs 0 0
+vas p_as 0 {plate_a_on*vdd}
+vam p_am 0 {plate_b_on*vdd}
+vbm p_bm 0 {plate_a_on*vdd}
+vbs p_bs 0 {plate_b_on*vdd}
 
 * a dc path for s while cf alone closes the loop; 10 Mohm is 0.4% of cf's admittance at 10 MHz
 rdc va s 10meg
@@ -66,11 +67,12 @@ op
 let reset_switch_ohm = 1e-3/abs(i(vva_test))
 echo "reset_switch_ohm = $&reset_switch_ohm"
 
-* three loops: every switch open, cp on s, reset switch closed
+* four loops: every switch open, plate a on s, plate b on s, reset switch closed
 * loop gain T = (tv ti - 1)/(tv + ti + 2): tv = -v(x)/v(va) under voltage injection,
 * ti = -(1 + i(vinject))/i(vinject) under 1 A of current injection at x
 
-alterparam cp_on=0
+alterparam plate_a_on=0
+alterparam plate_b_on=0
 alterparam reset_on=0
 reset
 ac dec 20 100k 1g
@@ -87,7 +89,7 @@ meas ac phase_at_ugf_open find phase_open when vdb(loop_open)=0
 
 alterparam inject_v=1
 alterparam inject_i=0
-alterparam cp_on=1
+alterparam plate_a_on=1
 reset
 ac dec 20 100k 1g
 alterparam inject_v=0
@@ -96,15 +98,15 @@ reset
 ac dec 20 100k 1g
 let tv = -ac3.v(x)/ac3.v(va)
 let ti = -(1 + i(vinject))/i(vinject)
-let loop_cp = (tv*ti - 1)/(tv + ti + 2)
-let phase_cp = 180/pi*cph(loop_cp)
-meas ac ugf_cp when vdb(loop_cp)=0
-meas ac phase_at_ugf_cp find phase_cp when vdb(loop_cp)=0
+let loop_plate_a = (tv*ti - 1)/(tv + ti + 2)
+let phase_plate_a = 180/pi*cph(loop_plate_a)
+meas ac ugf_plate_a when vdb(loop_plate_a)=0
+meas ac phase_at_ugf_plate_a find phase_plate_a when vdb(loop_plate_a)=0
 
 alterparam inject_v=1
 alterparam inject_i=0
-alterparam cp_on=0
-alterparam reset_on=1
+alterparam plate_a_on=0
+alterparam plate_b_on=1
 reset
 ac dec 20 100k 1g
 alterparam inject_v=0
@@ -113,24 +115,56 @@ reset
 ac dec 20 100k 1g
 let tv = -ac5.v(x)/ac5.v(va)
 let ti = -(1 + i(vinject))/i(vinject)
+let loop_plate_b = (tv*ti - 1)/(tv + ti + 2)
+let phase_plate_b = 180/pi*cph(loop_plate_b)
+meas ac ugf_plate_b when vdb(loop_plate_b)=0
+meas ac phase_at_ugf_plate_b find phase_plate_b when vdb(loop_plate_b)=0
+
+alterparam inject_v=1
+alterparam inject_i=0
+alterparam plate_b_on=0
+alterparam reset_on=1
+reset
+ac dec 20 100k 1g
+alterparam inject_v=0
+alterparam inject_i=1
+reset
+ac dec 20 100k 1g
+let tv = -ac7.v(x)/ac7.v(va)
+let ti = -(1 + i(vinject))/i(vinject)
 let loop_reset = (tv*ti - 1)/(tv + ti + 2)
 let phase_reset = 180/pi*cph(loop_reset)
 meas ac ugf_reset when vdb(loop_reset)=0
 meas ac phase_at_ugf_reset find phase_reset when vdb(loop_reset)=0
 
-let pm_open = 180 + ac2.phase_at_ugf_open
-let pm_cp = 180 + ac4.phase_at_ugf_cp
-let pm_deg = pm_open
-if pm_cp < pm_open
-  let pm_deg = pm_cp
+* pm and loop_bw: the least of the three integrating configurations
+let pm_open_deg = 180 + ac2.phase_at_ugf_open
+let pm_plate_a_deg = 180 + ac4.phase_at_ugf_plate_a
+let pm_plate_b_deg = 180 + ac6.phase_at_ugf_plate_b
+let bw_open_mhz = ac2.ugf_open/1e6
+let bw_plate_a_mhz = ac4.ugf_plate_a/1e6
+let bw_plate_b_mhz = ac6.ugf_plate_b/1e6
+let pm_deg = pm_open_deg
+if pm_plate_a_deg < pm_deg
+  let pm_deg = pm_plate_a_deg
 end
-let pm_reset_deg = 180 + ac6.phase_at_ugf_reset
-let loop_bw_mhz = ac4.ugf_cp/1e6
-if ac2.ugf_open < ac4.ugf_cp
-  let loop_bw_mhz = ac2.ugf_open/1e6
+if pm_plate_b_deg < pm_deg
+  let pm_deg = pm_plate_b_deg
 end
-echo "pm_open_deg = $&pm_open"
-echo "pm_cp_deg = $&pm_cp"
+let loop_bw_mhz = bw_open_mhz
+if bw_plate_a_mhz < loop_bw_mhz
+  let loop_bw_mhz = bw_plate_a_mhz
+end
+if bw_plate_b_mhz < loop_bw_mhz
+  let loop_bw_mhz = bw_plate_b_mhz
+end
+let pm_reset_deg = 180 + ac8.phase_at_ugf_reset
+echo "pm_open_deg = $&pm_open_deg"
+echo "pm_plate_a_deg = $&pm_plate_a_deg"
+echo "pm_plate_b_deg = $&pm_plate_b_deg"
+echo "loop_bw_open_mhz = $&bw_open_mhz"
+echo "loop_bw_plate_a_mhz = $&bw_plate_a_mhz"
+echo "loop_bw_plate_b_mhz = $&bw_plate_b_mhz"
 echo "pm_deg = $&pm_deg"
 echo "pm_reset_deg = $&pm_reset_deg"
 echo "loop_bw_mhz = $&loop_bw_mhz"

@@ -7,9 +7,12 @@ mimtally wake: power-down release to ready, with the bias and the reset integrat
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* pd held 3 us, released 100 ns after a rising edge; ready comes at the fourth falling edge
+* two releases in one transient. The first follows 3 us of power-down and comes 100 ns after
+* a rising edge, so ready comes at the fourth falling edge. The second follows 1.65 us of
+* power-down, enough for nbias and the iref pin to reach their power-down levels, and comes
+* 4 ns before a falling edge, the shortest reset; never exactly on the edge, which is a race
 vclk clk_src 0 pulse(0 {vddd} 0 1n 1n 249n 500n)
-vpd pd_src 0 pwl(0 0 5n 0 6n {vddd} 3.1u {vddd} 3.101u 0)
+vpd pd_src 0 pwl(0 0 5n 0 6n {vddd} 3.1u {vddd} 3.101u 0 5.6u 0 5.601u {vddd} 7.246u {vddd} 7.247u 0)
 
 * dark photodiode
 vsense pdin photodiode 0
@@ -21,46 +24,14 @@ xcolumn vdda vddd 0 clk_src pd_src pdin va clk pd up dn rst dump_up dump_dn colu
 
 .control
 set num_threads=1
-save va rst ready pd_src xcolumn.iref xcolumn.xafe.nbias
-tran 5n 8u
+save clk_src pd_src rst ready va xcolumn.xafe.nbias xcolumn.iref
 
-meas tran pd_fall when v(pd_src)=0.8 fall=1
-meas tran ready_rise when v(ready)=0.5 rise=1 from=$&pd_fall
-meas tran rst_fall when v(rst)=0.8 fall=1 from=$&pd_fall
+tran 5n 9u
+rusage time
 
-* bias: the last time nbias is more than 1 mV from its final value
-meas tran nbias_final find v(xcolumn.xafe.nbias) at=7.9u
-let nbias_error = abs(v(xcolumn.xafe.nbias) - nbias_final)
-meas tran nbias_settled when nbias_error=1e-3 cross=last
-
-* integrator: va within 1 mV of its reset value, judged while rst is still high
-let va_reference_time = rst_fall - 5e-9
-meas tran va_reset find v(va) at=$&va_reference_time
-let va_error = abs(v(va) - va_reset)
-meas tran va_settled when va_error=1e-3 cross=last from=$&pd_fall to=$&va_reference_time
-
-* the iref pin in power-down and after release
-meas tran iref_pin_pd_v find v(xcolumn.iref) at=3u
-meas tran iref_pin_v find v(xcolumn.iref) at=7.9u
-let iref_error = abs(v(xcolumn.iref) - iref_pin_v)
-meas tran iref_settled when iref_error=1e-3 cross=last
-
-let wake_us = ready_rise
-if nbias_settled > wake_us
-  let wake_us = nbias_settled
-end
-if va_settled > wake_us
-  let wake_us = va_settled
-end
-let wake_us = (wake_us - pd_fall) * 1e6
-let ready_us = (ready_rise - pd_fall) * 1e6
-let bias_settle_us = (nbias_settled - pd_fall) * 1e6
-let va_settle_us = (va_settled - pd_fall) * 1e6
-let iref_settle_us = (iref_settled - pd_fall) * 1e6
-echo "ready_us = $&ready_us"
-echo "bias_settle_us = $&bias_settle_us"
-echo "va_settle_us = $&va_settle_us"
-echo "iref_settle_us = $&iref_settle_us"
-echo "wake_us = $&wake_us"
+* scripts/wake_figures.py judges va by its spread over the sample instants of the last three
+* clocks in reset, at most 1 mV. va after rst falls is never judged, since the dark current
+* moves it, so an unsettled va adds 5 us a mV of spread to the time to ready.
+wrdata wake.dat clk_src pd_src rst ready va xcolumn.xafe.nbias xcolumn.iref
 .endc
 .end
