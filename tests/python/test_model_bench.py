@@ -474,3 +474,31 @@ def test_the_report_fails_on_a_garbled_count(tmp_path):
     np.savetxt(tmp_path / "fall" / "fall.dat", data)
     with pytest.raises(SystemExit):
         model_bench.report(str(tmp_path), folders, "synthetic", 27.0)
+
+
+# a decision that the transistors made on va within a millivolt of the threshold, where the
+# model's threshold lies 1.5 mV beyond it: the clock is excused where va is read at the model's
+# strobe, 243.75 ns before the sample, and never at the mirrored instant 243.75 ns after it,
+# when the packet has already moved va by a span
+
+@pytest.mark.parametrize("sign, changes", [(1, {"vos_up_v": 1.5e-3}), (-1, {"vos_dn_v": -1.5e-3})])
+def test_a_marginal_clock_is_excused_at_the_decision_instant(tmp_path, sign, changes):
+    # 96.25 nA from 2.75 us brings va 0.5 mV past the threshold at the strobe of 4.0 us
+    current = f"{sign * 96.25}n"
+    folder, _ = synthetic.column_run(tmp_path / "run", "run", f"0 0 2.75u 0 2.7525u {current} 30u {current}", 12)
+    trace, sampled = model_bench.clock_record(str(folder), "run", 12)
+    photocharge, _ = model_bench.programmed(str(folder / "run.sp"))
+    parameters = macro_parameters(**changes)
+    result = model_bench.model_record(parameters, trace, sampled, photocharge, 0.0)
+    assert result["differ"].tolist() == [3]
+    assert result["marginal"].tolist() == [3] and result["count_diff"] == 0
+
+    # the decision that set them apart came at the strobe before sample 2
+    threshold = 0.9 + sign * 0.3
+    decision = sampled["time"][2] + parameters.strobe_offset_s
+    assert parameters.strobe_offset_s == pytest.approx(-243.75e-9)
+    assert decision == pytest.approx(4.0e-6, abs=1e-12)
+    assert result["va_decision"][2] == pytest.approx(np.interp(decision, trace["time"], trace["va"]), abs=1e-9)
+    assert sign * (result["va_decision"][2] - threshold) == pytest.approx(0.5e-3, abs=0.2e-3)
+    mirrored = sampled["time"][2] - parameters.strobe_offset_s
+    assert abs(np.interp(mirrored, trace["time"], trace["va"]) - threshold) > 0.1
