@@ -149,7 +149,8 @@ def at(record, names, instants):
 def charge_parameters(folder):
     """Charge gain, loop lag, core leakage, both packet ratios, the charge that a packet
     carries off with a current flowing and the dump window's opening, from the charge run's
-    thirteen residue samples and its four dumps."""
+    thirteen residue samples and its four dumps. The charge gain, the ratios and the carry are
+    taken against the sense source's record, over windows whose ends see the same current."""
     record = read_wrdata(os.path.join(folder, "charge.dat"),
                          ["clk", "va", "pdin", "vmid", "vs", "charge", "p_as", "p_am"])
     middle = 0.5 * (np.min(record["clk"]) + np.max(record["clk"]))
@@ -162,7 +163,7 @@ def charge_parameters(folder):
     va, charge = sample["va"], sample["charge"]
     # the programmed current: the sense source's own current spikes where a plate meets s,
     # at each window's end among other instants
-    _, programmed_current = programmed(os.path.join(folder, "run.sp"))
+    programmed_charge, programmed_current = programmed(os.path.join(folder, "run.sp"))
     current_at = programmed_current(instants)
     # each dump window closes at the rising edge after the sample that opens its clock
     closing = programmed_current(instants + PERIOD - HIGH + SAMPLE_BEFORE_EDGE)
@@ -172,16 +173,24 @@ def charge_parameters(folder):
     def drawn(a, b, leak):
         return charge[b] - charge[a] + leak * (instants[b] - instants[a])
 
+    # the core's leak is the drift of va in the quiet clocks less the junction's current from
+    # the operating point. The sense source's record is no use there: its current is good
+    # only to the simulator's abstol of 1 pA, the size of the junction's current at tt
+    junction = read_figure(os.path.join(folder, "run.log"), "i_dark_a")
     leak, g = 0.0, 0.0
     for _ in range(3):
         gain_up = (va[3] - va[2]) / drawn(2, 3, leak)
         gain_dn = (va[10] - va[9]) / drawn(9, 10, leak)
         g = 0.5 * (gain_up + gain_dn)
-        leaks = [((va[b] - va[a]) / g - (charge[b] - charge[a])) / (instants[b] - instants[a])
-                 for a, b in ((0, 1), (6, 7))]
+        leaks = [(va[b] - va[a]) / g / (instants[b] - instants[a]) - junction for a, b in ((0, 1), (6, 7))]
         leak = float(np.mean(leaks))
-    lag_up = ((va[5] - va[4]) / g - drawn(4, 5, leak)) / current_at[4]
-    lag_dn = ((va[12] - va[11]) / g - drawn(11, 12, leak)) / current_at[11]
+
+    # the lag against the programmed current and the dark current, which drive the model. The
+    # sense source also carries the photodiode junction's displacement charge as s moves with
+    # the current (0.4 fC at 100 nA at tt), so a lag taken against it misses that part
+    driven = programmed_charge(instants) + (junction + leak) * instants
+    lag_up = ((va[5] - va[4]) / g - (driven[5] - driven[4])) / current_at[4]
+    lag_dn = ((va[12] - va[11]) / g - (driven[12] - driven[11])) / current_at[11]
     r_up = (g * drawn(7, 8, leak) - (va[8] - va[7])) / vs
     r_dn = ((va[6] - va[5]) - g * drawn(5, 6, leak)) / vs
     carry_up = (g * drawn(3, 4, leak) - r_up * vs - (va[4] - va[3])) / (g * closing[3])

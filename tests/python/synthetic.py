@@ -127,12 +127,14 @@ def gate(time, opens, closes, high=1.8):
 
 
 def charge_run(folder, g=2.4e12, leak=3e-12, junction=5e-12, lag=7e-9, r_up=0.995, r_dn=1.004,
-               carry=4e-9, window_open=15e-9, vs=0.3, vmid=0.9):
+               carry=4e-9, window_open=15e-9, vs=0.3, vmid=0.9, displaced=0.0, sense_error=0.0):
     """The charge deck's outputs: charge.dat, run.sp (its iphoto line) and run.log.
 
-    va follows the sense record's charge through g, delayed by lag, with the core's leak
-    added; each dump moves r·vs in its window, less g·i·carry for the current i at the
-    window's end.
+    va follows the programmed charge and the junction's current through g, delayed by lag,
+    with the core's leak added; each dump moves r·vs in its window, less g·i·carry for the
+    current i at the window's end. The sense record lacks displaced·i, the charge that the
+    junction's capacitance gives up while s sits off vmid with the current flowing, and
+    holds sense_error, a current that the simulator's abstol leaves in it.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -142,7 +144,7 @@ def charge_run(folder, g=2.4e12, leak=3e-12, junction=5e-12, lag=7e-9, r_up=0.99
     photocharge, current = pwl_charge(line)
 
     time = np.arange(0, 7.3e-6, 0.5e-9)
-    sense = photocharge(time) + junction * time
+    sense = photocharge(time) + (junction + sense_error) * time - displaced * current(time)
     va = vmid + g * (photocharge(time - lag) + (junction + leak) * (time - lag))
     dumps = {"p_as": (2.75e-6, 4.75e-6), "p_am": (3.75e-6, 6.25e-6)}
     for name, falls in dumps.items():

@@ -103,6 +103,40 @@ def test_charge_parameters_of_a_known_record(tmp_path):
     assert found["vs"] == pytest.approx(0.3) and found["vmid"] == pytest.approx(0.9)
 
 
+@pytest.mark.parametrize("displaced", [4e-9, -2e-9])
+def test_lag_is_taken_against_the_programmed_current(tmp_path, displaced):
+    # the junction's displacement charge is in the sense record and not in the model's drive,
+    # so the lag must hold it; every other figure sees the same current at both ends
+    folder = synthetic.charge_run(tmp_path / "charge", displaced=displaced)
+    found = model_bench.charge_parameters(str(folder))
+    assert (found["lag_up"], found["lag_dn"]) == pytest.approx((7e-9, 7e-9), rel=1e-3)
+    assert found["g"] == pytest.approx(2.4e12, rel=1e-6)
+    assert found["leak"] == pytest.approx(3e-12, rel=1e-3)
+    assert (found["r_up"], found["r_dn"]) == pytest.approx((0.995, 1.004), abs=1e-6)
+    assert (found["carry_up"], found["carry_dn"]) == pytest.approx((4e-9, 4e-9), rel=1e-3)
+
+
+@pytest.mark.parametrize("error", [1e-12, -4e-12])
+def test_core_leak_is_taken_from_va_and_not_from_the_sense_record(tmp_path, error):
+    # the sense record off by a picoampere, as abstol leaves it: the leak still reads 3 pA
+    folder = synthetic.charge_run(tmp_path / "charge", sense_error=error)
+    found = model_bench.charge_parameters(str(folder))
+    assert found["leak"] == pytest.approx(3e-12, abs=0.01e-12)
+    assert (found["lag_up"], found["lag_dn"]) == pytest.approx((7e-9, 7e-9), rel=1e-3)
+    assert found["g"] == pytest.approx(2.4e12, rel=1e-4)
+
+
+@pytest.mark.parametrize("logged", [0.0, 2e-12])
+def test_leak_is_what_the_junction_does_not_carry(tmp_path, logged):
+    # 5 pA of junction and 3 pA of core: the leak is the drift of va less the logged junction,
+    # so the dark current that drives the model is 8 pA whatever the log says
+    folder = synthetic.charge_run(tmp_path / "charge", junction=5e-12, leak=3e-12)
+    (folder / "run.log").write_text(f"i_dark_a = {logged!r}\n")
+    found = model_bench.charge_parameters(str(folder))
+    assert found["leak"] + logged == pytest.approx(8e-12, abs=0.01e-12)
+    assert (found["lag_up"], found["lag_dn"]) == pytest.approx((7e-9, 7e-9), rel=1e-3)
+
+
 @pytest.mark.parametrize("r_up, r_dn", [(1.006, 0.997), (0.997, 1.006)])
 def test_charge_parameters_tell_the_two_ratios_apart(tmp_path, r_up, r_dn):
     folder = synthetic.charge_run(tmp_path / "charge", r_up=r_up, r_dn=r_dn, carry=2e-9, lag=3e-9)
