@@ -103,6 +103,40 @@ def test_charge_parameters_of_a_known_record(tmp_path):
     assert found["vs"] == pytest.approx(0.3) and found["vmid"] == pytest.approx(0.9)
 
 
+@pytest.mark.parametrize("displaced", [4e-9, -2e-9])
+def test_lag_is_taken_against_the_programmed_current(tmp_path, displaced):
+    # the junction's displacement charge is in the sense record and not in the model's drive,
+    # so the lag must hold it; every other figure sees the same current at both ends
+    folder = synthetic.charge_run(tmp_path / "charge", displaced=displaced)
+    found = model_bench.charge_parameters(str(folder))
+    assert (found["lag_up"], found["lag_dn"]) == pytest.approx((7e-9, 7e-9), rel=1e-3)
+    assert found["g"] == pytest.approx(2.4e12, rel=1e-6)
+    assert found["leak"] == pytest.approx(3e-12, rel=1e-3)
+    assert (found["r_up"], found["r_dn"]) == pytest.approx((0.995, 1.004), abs=1e-6)
+    assert (found["carry_up"], found["carry_dn"]) == pytest.approx((4e-9, 4e-9), rel=1e-3)
+
+
+@pytest.mark.parametrize("error", [1e-12, -4e-12])
+def test_core_leak_is_taken_from_va_and_not_from_the_sense_record(tmp_path, error):
+    # the sense record off by a picoampere, as abstol leaves it: the leak still reads 3 pA
+    folder = synthetic.charge_run(tmp_path / "charge", sense_error=error)
+    found = model_bench.charge_parameters(str(folder))
+    assert found["leak"] == pytest.approx(3e-12, abs=0.01e-12)
+    assert (found["lag_up"], found["lag_dn"]) == pytest.approx((7e-9, 7e-9), rel=1e-3)
+    assert found["g"] == pytest.approx(2.4e12, rel=1e-4)
+
+
+@pytest.mark.parametrize("logged", [0.0, 2e-12])
+def test_leak_is_what_the_junction_does_not_carry(tmp_path, logged):
+    # 5 pA of junction and 3 pA of core: the leak is the drift of va less the logged junction,
+    # so the dark current that drives the model is 8 pA whatever the log says
+    folder = synthetic.charge_run(tmp_path / "charge", junction=5e-12, leak=3e-12)
+    (folder / "run.log").write_text(f"i_dark_a = {logged!r}\n")
+    found = model_bench.charge_parameters(str(folder))
+    assert found["leak"] + logged == pytest.approx(8e-12, abs=0.01e-12)
+    assert (found["lag_up"], found["lag_dn"]) == pytest.approx((7e-9, 7e-9), rel=1e-3)
+
+
 @pytest.mark.parametrize("r_up, r_dn", [(1.006, 0.997), (0.997, 1.006)])
 def test_charge_parameters_tell_the_two_ratios_apart(tmp_path, r_up, r_dn):
     folder = synthetic.charge_run(tmp_path / "charge", r_up=r_up, r_dn=r_dn, carry=2e-9, lag=3e-9)
@@ -474,3 +508,31 @@ def test_the_report_fails_on_a_garbled_count(tmp_path):
     np.savetxt(tmp_path / "fall" / "fall.dat", data)
     with pytest.raises(SystemExit):
         model_bench.report(str(tmp_path), folders, "synthetic", 27.0)
+
+
+# a decision that the transistors made on va within a millivolt of the threshold, where the
+# model's threshold lies 1.5 mV beyond it: the clock is excused where va is read at the model's
+# strobe, 243.75 ns before the sample, and never at the mirrored instant 243.75 ns after it,
+# when the packet has already moved va by a span
+
+@pytest.mark.parametrize("sign, changes", [(1, {"vos_up_v": 1.5e-3}), (-1, {"vos_dn_v": -1.5e-3})])
+def test_a_marginal_clock_is_excused_at_the_decision_instant(tmp_path, sign, changes):
+    # 96.25 nA from 2.75 us brings va 0.5 mV past the threshold at the strobe of 4.0 us
+    current = f"{sign * 96.25}n"
+    folder, _ = synthetic.column_run(tmp_path / "run", "run", f"0 0 2.75u 0 2.7525u {current} 30u {current}", 12)
+    trace, sampled = model_bench.clock_record(str(folder), "run", 12)
+    photocharge, _ = model_bench.programmed(str(folder / "run.sp"))
+    parameters = macro_parameters(**changes)
+    result = model_bench.model_record(parameters, trace, sampled, photocharge, 0.0)
+    assert result["differ"].tolist() == [3]
+    assert result["marginal"].tolist() == [3] and result["count_diff"] == 0
+
+    # the decision that set them apart came at the strobe before sample 2
+    threshold = 0.9 + sign * 0.3
+    decision = sampled["time"][2] + parameters.strobe_offset_s
+    assert parameters.strobe_offset_s == pytest.approx(-243.75e-9)
+    assert decision == pytest.approx(4.0e-6, abs=1e-12)
+    assert result["va_decision"][2] == pytest.approx(np.interp(decision, trace["time"], trace["va"]), abs=1e-9)
+    assert sign * (result["va_decision"][2] - threshold) == pytest.approx(0.5e-3, abs=0.2e-3)
+    mirrored = sampled["time"][2] - parameters.strobe_offset_s
+    assert abs(np.interp(mirrored, trace["time"], trace["va"]) - threshold) > 0.1
