@@ -3,6 +3,7 @@ mimtally loop: phase margin of the integrator loop with its real loads, opened a
 .include ../cells/bias.spice
 .include ../cells/core.spice
 .include ../cells/comparator.spice
+.include ../cells/overload.spice
 
 .param inject_v=1 inject_i=0 plate_a_on=0 plate_b_on=0 reset_on=0
 * the macro's reference current, 2 uA, 10% either way
@@ -45,7 +46,7 @@ vbs p_bs 0 {plate_b_on*vdd}
 * a dc path for s while cf alone closes the loop; 10 Mohm is 0.4% of cf's admittance at 10 MHz
 rdc va s 10meg
 
-* photodiode junction, adc input and both comparators on va
+* photodiode junction, adc input, both comparators and the overload detector on va
 xphoto 0 s sky130_fd_pr__diode_pw2nd_05v5 area=527 perim=92
 xadc va 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 vstrobe strobe 0 0
@@ -53,6 +54,8 @@ xup vdda 0 strobe 0 va vrefp up comparator
 xdn vdda 0 strobe 0 vrefn va dn comparator
 xup_load up 0 0 vdda vdda up_logic sky130_fd_sc_hd__buf_2
 xdn_load dn 0 0 vdda vdda dn_logic sky130_fd_sc_hd__buf_2
+xover vdda 0 strobe 0 va vmid vrefp vrefn over overload
+xover_load over 0 0 vdda vdda over_logic sky130_fd_sc_hd__buf_2
 
 * a second core with only its reset switch closed and 1 mV across it at 0.9 V; its ota
 * output is left on its own port, so only the switch carries the current

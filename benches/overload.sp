@@ -6,28 +6,28 @@ mimtally overload: no flag at 75 nA in the worst phase, and the flag on every re
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* clock and power-down as in the step bench: ready at 2.05 us, read instants 5 ns before each
-* falling edge (2.545 us, then every 500 ns), decisions near each rising edge (2.8 us, ...)
+* clock and power-down as in the step bench: ready at 2.55 us, read instants 5 ns before each
+* falling edge (3.045 us, then every 500 ns), decisions near each rising edge (3.3 us, ...)
 vclk clk_src 0 pulse({vddd} 0 50n 1n 1n 249n 500n)
 vpd pd_src 0 pwl(0 0 5n 0 6n {vddd} 0.1u {vddd} 0.101u 0)
 
-* placement: from ready to 2.78 us a current that stops by itself as va comes within 15 mV
-* of its threshold, whatever the first residue of the corner, so the decision at 2.8 us
-* finds va just inside it. 75 nA then flows for four clocks from 2.78 us, and the read
-* instant at 3.545 us sees va 765 ns of it above that decision's level, the worst phase.
-* 450 nA follows from 4.78 us.
-vplace place 0 pwl(0 0 2.06u 0 2.07u 1 2.77u 1 2.78u 0)
+* placement: from ready to 3.28 us a current that stops by itself as va comes within 15 mV
+* of its threshold, whatever the first residue of the corner, so the decision at 3.3 us
+* finds va just inside it. 75 nA then flows for four clocks from 3.28 us, and the read
+* instant at 4.045 us sees va 765 ns of it above that decision's level, the worst phase.
+* 450 nA follows from 5.28 us.
+vplace place 0 pwl(0 0 2.56u 0 2.57u 1 3.27u 1 3.28u 0)
 
 * up instance: current out of s
 vprogram_up pdin_up source_up 0
-iphoto_up source_up 0 pwl(0 0 2.77u 0 2.78u 75n 4.77u 75n 4.78u 450n)
+iphoto_up source_up 0 pwl(0 0 3.27u 0 3.28u 75n 5.27u 75n 5.28u 450n)
 bplace_up pdin_up 0 i = 0.6u * v(place) * max(0, min(1, (1.185 - v(va_up)) / 0.03))
 xphoto_up 0 pdin_up sky130_fd_pr__diode_pw2nd_05v5 area=527 perim=92
 xup vdda vddd 0 clk_src pd_src pdin_up va_up clk_up pd_up up_up dn_up over_up rst_up dump_up_up dump_dn_up column
 
 * down instance: the same currents into s
 vprogram_dn pdin_dn source_dn 0
-iphoto_dn source_dn 0 pwl(0 0 2.77u 0 2.78u -75n 4.77u -75n 4.78u -450n)
+iphoto_dn source_dn 0 pwl(0 0 3.27u 0 3.28u -75n 5.27u -75n 5.28u -450n)
 bplace_dn 0 pdin_dn i = 0.6u * v(place) * max(0, min(1, (v(va_dn) - 0.615) / 0.03))
 xphoto_dn 0 pdin_dn sky130_fd_pr__diode_pw2nd_05v5 area=527 perim=92
 xdn vdda vddd 0 clk_src pd_src pdin_dn va_dn clk_dn pd_dn up_dn dn_dn over_dn rst_dn dump_up_dn dump_dn_dn column
@@ -51,7 +51,7 @@ set num_threads=1
 save clk_src ready_up ready_dn olf_up olf_dn over_up over_dn pdin_up pdin_dn va_up va_dn
 + xup.vmid xup.vrefp xdn.vmid xdn.vrefp vprogram_up#branch vprogram_dn#branch
 * 2 ns output grid for the clock samples; the time step itself is limited to 10 ns
-tran 2n 6.07u 0 10n
+tran 2n 6.57u 0 10n
 rusage time
 
 let vs_up = v(xup.vrefp) - v(xup.vmid)

@@ -7,9 +7,10 @@ mimtally power: active vdda power at 60 nA, and vdda plus iref current in power-
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* 10 us in power-down with the clock running, then release and 20 counted clocks
+* 9.6 us in power-down with the clock running, then release, ready at the fifth falling edge
+* (11.75 us), and 20 counted clocks
 vclk clk_src 0 pulse(0 {vddd} 0 1n 1n 249n 500n)
-vpd pd_src 0 pwl(0 0 5n 0 6n {vddd} 10.1u {vddd} 10.101u 0)
+vpd pd_src 0 pwl(0 0 5n 0 6n {vddd} 9.6u {vddd} 9.601u 0)
 
 * 60 nA from ready on
 vsense pdin photodiode 0
@@ -25,9 +26,9 @@ set num_threads=1
 save vdda vdda#branch v.xcolumn.viref_sense#branch clk_src ready olf count0 count1 count2
 tran 5n 23u
 
-* power-down: the last 2 us of 10 us
-meas tran vdda_pd_current avg vdda#branch from=8u to=10u
-meas tran iref_pd_current avg v.xcolumn.viref_sense#branch from=8u to=10u
+* power-down: 2 us ending 0.1 us before the release
+meas tran vdda_pd_current avg vdda#branch from=7.5u to=9.5u
+meas tran iref_pd_current avg v.xcolumn.viref_sense#branch from=7.5u to=9.5u
 let pd_ua = (-vdda_pd_current + iref_pd_current) * 1e6
 echo "pd_ua = $&pd_ua"
 

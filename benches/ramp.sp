@@ -7,9 +7,10 @@ mimtally ramp: the whole circuit counts a 0 to 60 nA photodiode ramp over 100 cl
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* 2 MHz clock; pd pulses at power-up, falls 100 ns after a rising edge, ready at 2.75 us
+* 2 MHz clock; pd pulses at power-up, falls 100 ns after a rising edge, ready at the fifth
+* falling edge, 2.75 us
 vclk clk_src 0 pulse(0 {vddd} 0 1n 1n 249n 500n)
-vpd pd_src 0 pwl(0 0 5n 0 6n {vddd} 1.1u {vddd} 1.101u 0)
+vpd pd_src 0 pwl(0 0 5n 0 6n {vddd} 0.6u {vddd} 0.601u 0)
 
 * photodiode: ideal current beside a 0.5 pF kit n+/p-well junction; vsense sees both
 vsense pdin photodiode 0

@@ -10,7 +10,8 @@ vddd vddd 0 {vddd}
 * the clock starts high, so that its first falling edge comes while pd is high and resets the
 * controllers even if a mismatch sample's operating point hides pd's rising edge
 vclk clk_src 0 pulse({vddd} 0 50n 1n 1n 249n 500n)
-* a short power-down at start-up, released 50 ns after a falling edge; ready comes at 2.05 us.
+* a short power-down at start-up, released 50 ns after a falling edge; ready comes at the fifth
+* falling edge, 2.55 us.
 * The wake bench covers a long power-down.
 vpd pd_src 0 pwl(0 0 5n 0 6n {vddd} 0.1u {vddd} 0.101u 0)
 
@@ -20,7 +21,7 @@ vpd pd_src 0 pwl(0 0 5n 0 6n {vddd} 0.1u {vddd} 0.101u 0)
 * clock of constant current on both sides. The current is constant before the first sample
 * instant, from which the settling residual is read, so s holds one tracking error throughout.
 vsense_up pdin_up photodiode_up 0
-iphoto_up photodiode_up 0 pwl(0 0 2.06u 0 2.07u 310n 2.3u 310n 2.31u 60n)
+iphoto_up photodiode_up 0 pwl(0 0 2.56u 0 2.57u 310n 2.8u 310n 2.81u 60n)
 xphoto_up 0 photodiode_up sky130_fd_pr__diode_pw2nd_05v5 area=527 perim=92
 xup vdda vddd 0 clk_src pd_src pdin_up va_up clk_up pd_up up_up dn_up over_up rst_up dump_up_up dump_dn_up column
 
@@ -29,7 +30,7 @@ xup vdda vddd 0 clk_src pd_src pdin_up va_up clk_up pd_up up_up dn_up over_up rs
 * switch's charge), so a down step needs less charge than an up step to come at the second
 * to fourth clock.
 vsense_dn pdin_dn photodiode_dn 0
-iphoto_dn 0 photodiode_dn pwl(0 0 2.06u 0 2.07u 230n 2.3u 230n 2.31u 60n)
+iphoto_dn 0 photodiode_dn pwl(0 0 2.56u 0 2.57u 230n 2.8u 230n 2.81u 60n)
 xphoto_dn 0 photodiode_dn sky130_fd_pr__diode_pw2nd_05v5 area=527 perim=92
 xdn vdda vddd 0 clk_src pd_src pdin_dn va_dn clk_dn pd_dn up_dn dn_dn over_dn rst_dn dump_up_dn dump_dn_dn column
 
@@ -58,20 +59,20 @@ save clk_src va_up va_dn xup.vmid xup.vrefp xdn.vmid xdn.vrefp ready_up ready_dn
 + clk_dn xdn.xafe.strobe xdn.xafe.p_bs xdn.xafe.xcore.bs_b
 + pdin_up pdin_dn vdda olf_up olf_dn
 * 2 ns output grid for the clock samples; the time step itself is limited to 10 ns
-tran 2n 5.6u 0 10n
+tran 2n 6.1u 0 10n
 rusage time
 
 * margins at the dump switches themselves: nmos gate (p_as, p_bs) and pmos gate (onb), 50% points
-meas tran up_on when v(xup.xafe.p_as)=0.85 rise=1 from=2.1u
-meas tran up_onb when v(xup.xafe.xcore.as_b)=0.85 fall=1 from=2.1u
-meas tran up_off when v(xup.xafe.p_as)=0.85 fall=1 from=2.1u
+meas tran up_on when v(xup.xafe.p_as)=0.85 rise=1 from=2.6u
+meas tran up_onb when v(xup.xafe.xcore.as_b)=0.85 fall=1 from=2.6u
+meas tran up_off when v(xup.xafe.p_as)=0.85 fall=1 from=2.6u
 meas tran up_offb when v(xup.xafe.xcore.as_b)=0.85 rise=1 from=$&up_onb
 let up_search = up_on - 300e-9
 meas tran up_clock_fall when v(clk_up)=0.85 fall=1 from=$&up_search
 meas tran up_strobe when v(xup.xafe.strobe)=0.85 rise=1 from=$&up_off
-meas tran dn_on when v(xdn.xafe.p_bs)=0.85 rise=1 from=2.1u
-meas tran dn_onb when v(xdn.xafe.xcore.bs_b)=0.85 fall=1 from=2.1u
-meas tran dn_off when v(xdn.xafe.p_bs)=0.85 fall=1 from=2.1u
+meas tran dn_on when v(xdn.xafe.p_bs)=0.85 rise=1 from=2.6u
+meas tran dn_onb when v(xdn.xafe.xcore.bs_b)=0.85 fall=1 from=2.6u
+meas tran dn_off when v(xdn.xafe.p_bs)=0.85 fall=1 from=2.6u
 meas tran dn_offb when v(xdn.xafe.xcore.bs_b)=0.85 rise=1 from=$&dn_onb
 let dn_search = dn_on - 300e-9
 meas tran dn_clock_fall when v(clk_dn)=0.85 fall=1 from=$&dn_search

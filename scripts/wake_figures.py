@@ -13,14 +13,15 @@ settling instant in the record. wake_us then reads the time to ready and nbias s
 grows with it.
 
 The final values of nbias and of the iref pin are their means over the last 100 ns before pd
-rises again, 2.5 us after the first release. The second release follows a shorter power-down,
+rises again, 3 us after the first release. The second release follows a shorter power-down,
 which must bring both back to the levels that they held before the first release.
 """
 import os
 
 import numpy as np
 
-from waveforms import SAMPLE_BEFORE_EDGE, edges, read_wrdata, run_folder
+from olf_clocks import read_clocks
+from waveforms import SAMPLE_BEFORE_EDGE, edges, print_flagged, read_wrdata, run_folder
 
 COLUMNS = ["clk", "pd", "rst", "ready", "va", "nbias", "iref"]
 RUNS = ("long", "short")
@@ -155,6 +156,7 @@ def main(run_dir):
         print(f"{name} = {value:.5f}")
     print(f"wake_va_spread_mv = {worst(results, 'va_spread_mv'):.4f}")
     print(f"wake_us = {worst(results, 'wake_us'):.4f}")
+    print_flagged("olf", read_clocks(os.path.join(run_dir, "olf.dat")))
 
 
 if __name__ == "__main__":

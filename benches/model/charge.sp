@@ -32,7 +32,7 @@ vsense pdin photodiode 0
 iphoto photodiode 0 pwl(0 0 1.8u 0 1.81u 100n 3.29u 100n 3.3u 0 5.3u 0 5.31u -100n 6.79u -100n 6.8u 0)
 xphoto 0 photodiode sky130_fd_pr__diode_pw2nd_05v5 area=527 perim=92
 
-xcolumn vdda vddd 0 clk_src pd_src pdin va clk pd up dn rst_logic dump_up_logic dump_dn_logic column
+xcolumn vdda vddd 0 clk_src pd_src pdin va clk pd up dn over rst_logic dump_up_logic dump_dn_logic column
 
 * the photodiode's dark current alone, at the summing node's voltage
 vjunction junction 0 0.9

@@ -7,7 +7,7 @@ vddd vddd 0 {vddd}
 
 * clock and power-down as in the ramp bench, ready at 2.75 us
 vclk clk_src 0 pulse(0 {vddd} 0 1n 1n 249n 500n)
-vpd pd_src 0 pwl(0 0 5n 0 6n {vddd} 1.1u {vddd} 1.101u 0)
+vpd pd_src 0 pwl(0 0 5n 0 6n {vddd} 0.6u {vddd} 0.601u 0)
 
 * the current reverses so that va falls: 0 to -60 nA over a clock from ready, then held, about
 * five down packets in twenty clocks. A packet is 4.25 clocks of charge, so the decisions fall
@@ -16,7 +16,7 @@ vsense pdin photodiode 0
 iphoto photodiode 0 pwl(0 0 2.75u 0 3.25u -60n 20u -60n)
 xphoto 0 photodiode sky130_fd_pr__diode_pw2nd_05v5 area=527 perim=92
 
-xcolumn vdda vddd 0 clk_src pd_src pdin va clk pd up dn rst dump_up dump_dn column
+xcolumn vdda vddd 0 clk_src pd_src pdin va clk pd up dn over rst dump_up dump_dn column
 
 .include ../controller.spice
 

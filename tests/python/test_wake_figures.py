@@ -1,19 +1,20 @@
 import numpy as np
 import pytest
 
+import olf_clocks
 import wake_figures
 from synthetic import write_wrdata
 
 PERIOD = 500e-9
 STEP = 1e-9
-END = 9e-6
+END = 10.1e-6
 # pd as the deck drives it: the long run released 100 ns after a rising edge, the short run
 # 4 ns before a falling edge
-POWER_DOWN = [(6e-9, 3.1e-6), (5.6e-6, 7.2465e-6)]
+POWER_DOWN = [(6e-9, 3.1e-6), (6.1e-6, 7.7465e-6)]
 NBIAS = 0.6355
 IREF = 0.6408
 RAIL = 1.8
-RESET_EDGES = 4
+RESET_EDGES = 5
 
 
 def falling_edges():
@@ -102,10 +103,10 @@ def test_settled_va_with_kicks_passes():
     assert np.max(trace["va"]) - 0.9 >= 2e-3
 
 
-def test_ready_at_the_fourth_falling_edge():
+def test_ready_at_the_fifth_falling_edge():
     results = wake_figures.figures(wake_trace())
-    assert results["long"]["ready_us"] == pytest.approx(1.6505, abs=1e-3)
-    assert results["short"]["ready_us"] == pytest.approx(1.5040, abs=1e-3)
+    assert results["long"]["ready_us"] == pytest.approx(2.1505, abs=1e-3)
+    assert results["short"]["ready_us"] == pytest.approx(2.0040, abs=1e-3)
     assert results["long"]["wake_us"] == pytest.approx(results["long"]["ready_us"], abs=1e-6)
     assert results["short"]["wake_us"] == pytest.approx(results["short"]["ready_us"], abs=1e-6)
 
@@ -122,11 +123,11 @@ def test_bias_settling_time():
 
 
 def test_slow_bias_sets_the_wake():
-    # nbias with a 300 ns pole settles at about 1.89 us, after ready; its final value is taken
-    # 2.45 us after the release, still 0.15 mV short
-    tau = 300e-9
+    # nbias with a 400 ns pole settles at about 2.45 us, after ready; its final value is taken
+    # 2.95 us after the release, still 0.4 mV short
+    tau = 400e-9
     results = wake_figures.figures(wake_trace(nbias_tau=(tau, 100e-9)))
-    short_of_final = NBIAS * np.exp(-2.45e-6 / tau)
+    short_of_final = NBIAS * np.exp(-2.95e-6 / tau)
     expected = tau * np.log(NBIAS / (1e-3 + short_of_final)) * 1e6
     assert results["long"]["wake_us"] == pytest.approx(expected, abs=3e-3)
     assert results["long"]["wake_us"] == pytest.approx(results["long"]["bias_settle_us"], abs=1e-9)
@@ -192,16 +193,16 @@ def test_moved_sample_instant_fails():
 
 
 def test_last_three_clocks_in_reset():
-    # a settling transient that is over only at the second sample instant of the long run's
-    # four in reset: the last three read it settled, while four would not
+    # a settling transient that is over only at the third sample instant of the long run's
+    # five in reset: the last three read it settled, while four would not
     def transient(elapsed):
-        return np.where(elapsed < 0.2e-6, 10e-3, 0.0)
+        return np.where(elapsed < 0.7e-6, 10e-3, 0.0)
 
     results = wake_figures.figures(wake_trace(after_release(transient, run="long")))
     assert results["long"]["va_spread_mv"] == pytest.approx(0.0, abs=1e-6)
 
     def late(elapsed):
-        return np.where(elapsed < 0.7e-6, 10e-3, 0.0)
+        return np.where(elapsed < 1.2e-6, 10e-3, 0.0)
 
     results = wake_figures.figures(wake_trace(after_release(late, run="long")))
     assert results["long"]["va_spread_mv"] == pytest.approx(10.0, abs=1e-6)
@@ -214,8 +215,10 @@ def test_worse_run_in_both_orders(tmp_path, capsys):
         assert results[run]["va_spread_mv"] == pytest.approx(2.0, abs=1e-6)
         assert results[other]["va_spread_mv"] == pytest.approx(0.0, abs=1e-6)
         write_wrdata(tmp_path / "wake.dat", trace, wake_figures.COLUMNS)
+        write_wrdata(tmp_path / "olf.dat", {**trace, "olf": np.zeros_like(trace["time"])}, olf_clocks.COLUMNS)
         wake_figures.main(str(tmp_path))
         printed = capsys.readouterr().out
+        assert "olf_clocks = 0" in printed
         assert "wake_va_spread_mv = 2.0000" in printed
         assert f"wake_us = {results[run]['wake_us']:.4f}" in printed
         assert f"wake_{run}_us = {results[run]['wake_us']:.4f}" in printed
