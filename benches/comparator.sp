@@ -1,6 +1,7 @@
 comparator testbench: delay, kickback, offset, power and power-down current
 
 .include ../cells/comparator.spice
+.include ../cells/overload.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * 1 mV decisions on nodes near 1.2 V need reltol well below the default 1e-3
@@ -11,6 +12,7 @@ vddu vddu 0 {vdd}
 vddn vddn 0 {vdd}
 vddd vddd 0 {vddd}
 vddc vddc 0 {vdd}
+vddo vddo 0 {vdd}
 
 * strobe: 2 MHz, high 234 ns, through a kit buffer on its own supply
 vstb stb 0 pulse(0 {vdd} 15n 1n 1n 234n 500n)
@@ -64,6 +66,29 @@ rvadc vad inndc 5k
 cvadc inndc 0 250f
 xdn vddn 0 clk pd inpd innd outd comparator
 xbufd outd 0 0 vddd vddd loadd sky130_fd_sc_hd__buf_2
+
+* overload detector on the strobe, beside the two comparators
+* in the macro all three sit on one va. Here the detector has a va network of its own from the
+* up comparator's source, and the kick on va is the sum of the three networks' deviations from
+* their copies, which superposes the three kicks as on one node. Its copy carries a copy of the
+* divider, so that the divider's dc current drops the same 1 mV across both 5 kohm.
+vmid mid 0 0.9
+rmid mid vmido 1k
+cmid vmido 0 10p
+rvao vau vao 5k
+cvao vao 0 250f
+rvaoc vau vaoc 5k
+cvaoc vaoc 0 250f
+xovl vddo 0 clk pd vao vmido innu inpd overo overload
+xbufo overo 0 0 vddd vddd loado sky130_fd_sc_hd__buf_2
+xrc1 vaoc rc_1 0 sky130_fd_pr__res_high_po_0p35 l=200
+xrc2 rc_1 rc_2 0 sky130_fd_pr__res_high_po_0p35 l=200
+xrc3 rc_2 rc_3 0 sky130_fd_pr__res_high_po_0p35 l=200
+xrc4 rc_3 rc_4 0 sky130_fd_pr__res_high_po_0p35 l=200
+xrc5 rc_4 rc_5 0 sky130_fd_pr__res_high_po_0p35 l=200
+xrc6 rc_5 rc_6 0 sky130_fd_pr__res_high_po_0p35 l=200
+xrc7 rc_6 rc_7 0 sky130_fd_pr__res_high_po_0p35 l=200
+xrc8 rc_7 vmido 0 sky130_fd_pr__res_high_po_0p35 l=200
 
 .control
 set num_threads=1
@@ -158,7 +183,13 @@ let delay_lo = worst(worst(worst(dd3, dd4), worst(dd5, dd6)), worst(dd8, dd10))
 
 * kickback after wake-up, va-like inputs and references
 let awake = v(win) * (time gt 1000n)
-let kick_va = vecmax(awake * worst(abs(v(inpu) - v(inpuc)), abs(v(innd) - v(inndc))))
+let kick_up = v(inpu) - v(inpuc)
+let kick_dn = v(innd) - v(inndc)
+let kick_ovl = v(vao) - v(vaoc)
+let kick_va = vecmax(awake * abs(kick_up + kick_dn + kick_ovl))
+let cmp_kick_up_mv = vecmax(awake * abs(kick_up)) * 1e3
+let cmp_kick_dn_mv = vecmax(awake * abs(kick_dn)) * 1e3
+let cmp_kick_overload_mv = vecmax(awake * abs(kick_ovl)) * 1e3
 let kick_ref = vecmax(awake * worst(abs(v(innu) - v(refp)), abs(v(inpd) - v(refn))))
 
 * supply current, four active cycles and one power-down cycle
@@ -166,6 +197,8 @@ meas tran iau avg i(vddu) from=1500n to=3500n
 meas tran iad avg i(vddn) from=1500n to=3500n
 meas tran ipu avg i(vddu) from=100n to=600n
 meas tran ipd avg i(vddn) from=100n to=600n
+meas tran iao avg i(vddo) from=1500n to=3500n
+meas tran ipo avg i(vddo) from=100n to=600n
 let asleep = time lt 600n
 let pd_out = vecmax(asleep * worst(v(outu), v(outd)))
 
@@ -177,6 +210,8 @@ let cmp_kick_ref_mv = kick_ref * 1e3
 let cmp_power_uw = worst(-iau, -iad) * vsupply * 1e6
 let cmp_pd_na = worst(-ipu, -ipd) * 1e9
 let cmp_pd_out_mv = pd_out * 1e3
+let overload_power_uw = -iao * vsupply * 1e6
+let overload_pd_na = -ipo * 1e9
 echo "cmp_delay_ns = $&cmp_delay_ns"
 echo "cmp_delay_hi_ns = $&cmp_delay_hi_ns"
 echo "cmp_delay_lo_ns = $&cmp_delay_lo_ns"
@@ -185,6 +220,11 @@ echo "cmp_kick_ref_mv = $&cmp_kick_ref_mv"
 echo "cmp_power_uw = $&cmp_power_uw"
 echo "cmp_pd_na = $&cmp_pd_na"
 echo "cmp_pd_out_mv = $&cmp_pd_out_mv"
+echo "cmp_kick_up_mv = $&cmp_kick_up_mv"
+echo "cmp_kick_dn_mv = $&cmp_kick_dn_mv"
+echo "cmp_kick_overload_mv = $&cmp_kick_overload_mv"
+echo "overload_power_uw = $&overload_power_uw"
+echo "overload_pd_na = $&overload_pd_na"
 
 .endc
 

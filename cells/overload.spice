@@ -6,11 +6,15 @@
 * logic sizes: pfet 0.84 against nfet 0.42 for about equal edges, the nor's stacked pfets doubled
 
 * enable delay
-* clk is the strobe, so the detector decides on its falling edge delayed by these
-* four l 2 inverters (about 6 ns at ff hot), after the residue's read instant and
-* before the dump window opens
-xd1p clk_d1 clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xd1n clk_d1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* clk is the strobe, so the detector decides on its falling edge delayed by this chain of
+* four l 2 stages (6.6 ns at ff hot, 11.8 ns at ss hot), after the residue's read instant
+* and before the dump window opens
+* the first stage is a nor with pd, so a clock that runs in power-down leaves the chain and
+* the enable still; its pd pfet is short and doubled, so the clk pfet alone sets the delay
+xd1p1 d1_1 clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd1p2 clk_d1 pd d1_1 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xd1n1 clk_d1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd1n2 clk_d1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd2p clk_d2 clk_d1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xd2n clk_d2 clk_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd3p clk_d3 clk_d2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -20,7 +24,7 @@ xd4n clk_delayed clk_d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.121
 
 * enable
 * high from the delayed fall of clk until clk rises, so the comparators below reset with the
-* comparators of the loop and never while a plate is on s
+* comparators of the loop and never while a plate is on s; low in power-down
 xenp1 en_1 clk vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xenp2 en clk_delayed en_1 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xenn1 en clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -29,8 +33,12 @@ xenn2 en clk_delayed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 * divider
 * eight equal units of 200 kohm at tt, three from va to the tap and five from the tap to vmid,
 * so the tap sits at vmid + (va - vmid)/1.6 and k = 1.6 follows vs.
-* 1.6 mohm in all: 0.3 ua into vmid at the trip, 0.2% of a unit's width-length mismatch,
-* and about 40 ns with the comparators' inputs at the tap
+* 1.6 mohm in all: 0.3 ua into vmid at the trip and 0.2% of a unit's width-length mismatch.
+* With the comparators' inputs (about 70 fF) the tap alone lags va by 22 to 37 ns, so the
+* decision would judge va 10 to 20 ns before the read instant, 0.07 vs at 1 v/us. The mim
+* across the upper units is 5/3 of the tap's capacitance, which compensates the divider:
+* the tap settles within 5% in 5 ns at every corner, so va at the decision is judged.
+xcc tap va sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
 xr1 va r_1 vss sky130_fd_pr__res_high_po_0p35 l=200
 xr2 r_1 r_2 vss sky130_fd_pr__res_high_po_0p35 l=200
 xr3 r_2 tap vss sky130_fd_pr__res_high_po_0p35 l=200
@@ -56,6 +64,8 @@ xoutn over over_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 
 * wire loads (estimated, dropped once drawn)
 cwtap tap vss 5f
+* the mim's bottom plate to substrate, which the kit model leaves out
+cwcc va vss 5f
 cwen en vss 3f
 cwdelayed clk_delayed vss 1f
 cwabove above vss 2f
