@@ -195,6 +195,11 @@ def charge_parameters(folder):
     r_dn = ((va[6] - va[5]) - g * drawn(5, 6, leak)) / vs
     carry_up = (g * drawn(3, 4, leak) - r_up * vs - (va[4] - va[3])) / (g * closing[3])
     carry_dn = (g * drawn(10, 11, leak) + r_dn * vs - (va[11] - va[10])) / (g * closing[10])
+
+    # the dark current flows through the dumps that give the ratios, and the model carries it
+    # off with each packet as it does the photocurrent, so the ratios are taken without it
+    r_up -= g * (junction + leak) * carry_up / vs
+    r_dn += g * (junction + leak) * carry_dn / vs
     opening = {name: window_opening(record["time"], record[name], falling) for name in ("p_as", "p_am")}
     return {"g": g, "gain_up": gain_up, "gain_dn": gain_dn, "leak": leak, "leaks": leaks,
             "lag_up": lag_up, "lag_dn": lag_dn, "r_up": r_up, "r_dn": r_dn,

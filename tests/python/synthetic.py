@@ -132,7 +132,7 @@ def charge_run(folder, g=2.4e12, leak=3e-12, junction=5e-12, lag=7e-9, r_up=0.99
 
     va follows the programmed charge and the junction's current through g, delayed by lag,
     with the core's leak added; each dump moves r·vs in its window, less g·i·carry for the
-    current i at the window's end. The sense record lacks displaced·i, the charge that the
+    current i at the window's end, the dark current with it. The sense record lacks displaced·i, the charge that the
     junction's capacitance gives up while s sits off vmid with the current flowing, and
     holds sense_error, a current that the simulator's abstol leaves in it.
     """
@@ -152,7 +152,7 @@ def charge_run(folder, g=2.4e12, leak=3e-12, junction=5e-12, lag=7e-9, r_up=0.99
             edge = fall + 0.5e-9
             closing = edge + PERIOD - 250e-9
             size = r_up * vs if name == "p_as" else -r_dn * vs
-            carried = g * current(closing) * carry
+            carried = g * (current(closing) + junction + leak) * carry
             va -= (size + carried) * np.interp(time, [edge + 30e-9, edge + 50e-9], [0, 1])
     columns = {"clk": clock(time), "va": va, "pdin": np.full_like(time, vmid), "vmid": np.full_like(time, vmid),
                "vs": np.full_like(time, vs), "charge": sense}

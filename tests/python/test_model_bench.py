@@ -137,6 +137,17 @@ def test_leak_is_what_the_junction_does_not_carry(tmp_path, logged):
     assert (found["lag_up"], found["lag_dn"]) == pytest.approx((7e-9, 7e-9), rel=1e-3)
 
 
+def test_ratios_are_taken_without_the_dark_current_carry(tmp_path):
+    # 5 nA of junction, as at 125 C, carries 0.016 % of a packet off with each dump; the model
+    # adds that itself, so the ratios must not hold it
+    folder = synthetic.charge_run(tmp_path / "charge", junction=5e-9, leak=0.2e-9)
+    (folder / "run.log").write_text("i_dark_a = 5e-09\n")
+    found = model_bench.charge_parameters(str(folder))
+    assert (found["r_up"], found["r_dn"]) == pytest.approx((0.995, 1.004), abs=1e-6)
+    assert (found["carry_up"], found["carry_dn"]) == pytest.approx((4e-9, 4e-9), rel=1e-3)
+    assert found["leak"] == pytest.approx(0.2e-9, rel=1e-3)
+
+
 @pytest.mark.parametrize("r_up, r_dn", [(1.006, 0.997), (0.997, 1.006)])
 def test_charge_parameters_tell_the_two_ratios_apart(tmp_path, r_up, r_dn):
     folder = synthetic.charge_run(tmp_path / "charge", r_up=r_up, r_dn=r_dn, carry=2e-9, lag=3e-9)
