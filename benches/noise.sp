@@ -3,6 +3,7 @@ mimtally noise: charge noise referred to pdin, estimated from .noise with no pac
 .include ../cells/bias.spice
 .include ../cells/core.spice
 .include ../cells/comparator.spice
+.include ../cells/overload.spice
 
 vdda vdda 0 {vdd}
 
@@ -30,7 +31,7 @@ xcore vdda 0 vmid vrefp vrefn s va va nbias 0 0 0 0 0 0 0 core
 * a dc path for s that holds the dark current at every corner; noiseless, since it is not part of the circuit
 rdc va s 10meg noisy=0
 
-* photodiode: the signal source beside its junction; the adc input and both comparators on va
+* photodiode: the signal source beside its junction; the adc input, both comparators and the overload detector on va
 iphoto 0 s dc 0 ac 1
 xphoto 0 s sky130_fd_pr__diode_pw2nd_05v5 area=527 perim=92
 xadc va 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -39,6 +40,8 @@ xup vdda 0 strobe 0 va vrefp up comparator
 xdn vdda 0 strobe 0 vrefn va dn comparator
 xup_load up 0 0 vdda vdda up_logic sky130_fd_sc_hd__buf_2
 xdn_load dn 0 0 vdda vdda dn_logic sky130_fd_sc_hd__buf_2
+xover vdda 0 strobe 0 va vmid vrefp vrefn over overload
+xover_load over 0 0 vdda vdda over_logic sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1

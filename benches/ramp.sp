@@ -17,7 +17,7 @@ vsense pdin photodiode 0
 iphoto photodiode 0 pwl(0 0 2.75u 0 52.75u 60n 60u 60n)
 xphoto 0 photodiode sky130_fd_pr__diode_pw2nd_05v5 area=527 perim=92
 
-xcolumn vdda vddd 0 clk_src pd_src pdin va clk pd up dn rst dump_up dump_dn column
+xcolumn vdda vddd 0 clk_src pd_src pdin va clk pd up dn over rst dump_up dump_dn column
 
 .include controller.spice
 

@@ -3,6 +3,7 @@ mimtally model parameters: the integrator's feedback factor with the packet's pl
 .include ../../cells/bias.spice
 .include ../../cells/core.spice
 .include ../../cells/comparator.spice
+.include ../../cells/overload.spice
 
 vdda vdda 0 {vdd}
 .param iref=2u
@@ -37,6 +38,8 @@ xup vdda 0 strobe 0 va vrefp up comparator
 xdn vdda 0 strobe 0 vrefn va dn comparator
 xup_load up 0 0 vdda vdda up_logic sky130_fd_sc_hd__buf_2
 xdn_load dn 0 0 vdda vdda dn_logic sky130_fd_sc_hd__buf_2
+xover vdda 0 strobe 0 va vmid vrefp vrefn over overload
+xover_load over 0 0 vdda vdda over_logic sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
