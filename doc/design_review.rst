@@ -424,6 +424,143 @@ ota bench), unless the clean-clone CI run that the README names is cited.
      - model bench; 20 mV on the down threshold gives count_diff 1 to 3 at tt and ff_hot,
        and r_dn moved by 1% gives residue_err_pct near 4%.
 
+Findings on stage 4
+-------------------
+
+The review of stage 4 read the cells, benches, controller and configurations as a designer
+would, with the loop bench run at tt, and then reviewed its own overload plan by hand
+arithmetic. Figures in this table come from ``signoff sim`` runs of one bench at one corner
+made while the repairs were built (extracted core, the other blocks as schematics), unless the
+clean-clone CI run that the README names is cited.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - One packet moves in a clock at most, so above Vs/g a clock (234 to 306 nA) va runs
+       past the OTA's range, S leaves vmid and each packet moves Cp·(Vs + ΔS) while one is
+       counted, with nothing flagged.
+     - serious
+     - An overload detector (cells/overload.spice): a divider of eight equal poly units from
+       va to vmid, tapped at 5/8 so that k = 1.6, compensated by a MIM across its upper
+       units, and two comparators of the ordinary kind against vrefp and vrefn, enabled 7
+       to 13 ns after the strobe falls and reset when it rises. The controller registers its
+       decision as the sticky flag olf.
+     - overload bench (overload_false, overload_missed), overload_threshold bench, ramp_olf;
+       the planted fault with the detector held in power-down.
+   * - 49
+     - wake_us read 1.65 us at every corner whatever va did.
+     - serious
+     - va is settled when its spread over the sample instants of the last three clocks in
+       reset is at most 1 mV; an unsettled va adds 5 us a mV to wake_us
+       (scripts/wake_figures.py).
+     - wake bench, rows wake and wake_va_spread; known-answer tests in which a ring and a
+       drift of 1.1 mV/us fail and 0.9 mV/us passes.
+   * - 50
+     - pd's release went straight to the flops on the falling edge.
+     - serious
+     - Two release flops on the falling edge; every other flop is reset from the second.
+       The flow times recovery and removal on those flops, and pd is cut only to the two.
+     - logic bench: pd released at 20 phases of the clock, failures 0; a controller without
+       the synchroniser fails 15553 checks; flow recovery and removal slack in
+       flow_slack_slow and flow_slack_fast.
+   * - 51, 56
+     - The residue ADC's decisions against vrefp's recovery, and the first residue's place
+       in its range.
+     - serious, minor
+     - In the plan's Residue ADC section.
+     - the residue ADC stage; not built yet.
+   * - 52
+     - The loop bench never put plate B on S.
+     - minor
+     - A third configuration with p_am and p_bs high; pm and loop_bw take the least of the
+       three.
+     - loop bench at every corner. Plate B on S is never the least: at ff_hot loop_bw reads
+       9.32, 7.27 and 7.30 MHz with Cp off S, plate A and plate B on S.
+   * - 53, 61
+     - CI's CPU time was not printed; a 40-clock overload ramp would have cost 143 to 190 s
+       a run.
+     - minor, serious
+     - .ci/run prints its wall and CPU time (make and all its children). The overload bench
+       is two short forced-phase instances and the detector's threshold has its own short
+       bench; the bench table in the README gives each bench's CPU time.
+     - .ci/run's last line.
+   * - 54
+     - The sign of the decision instant in model_record could be flipped with every model
+       test passing.
+     - minor
+     - A test in which a clock must be excused at the model's decision instant and not at
+       the mirrored one.
+     - pytest (test_model_bench.py); the flipped sign fails exactly the two new cases.
+   * - 55
+     - The model's residue error grew linearly along the ramp to 0.25% of a packet at tt.
+     - minor
+     - The loop's lag had been taken against the sense record, which already holds the
+       junction's share of the charge (7.17 ns against 11.15 ns against the programmed
+       current); the core's leak was read against a record good only to 1 pA; and the packet
+       ratios counted the dark current's carry twice
+       (doc/failures/model-lag-sense.rst).
+     - model bench; residue_err_pct 0.0446% at tt before the detector was added, 0.27% with
+       it (the detector's divider loads vmid, which the model does not hold).
+   * - 57, 58, 59
+     - A k judged at the strobe could not separate 90 nA from the output range's end; an
+       unmatched differential-difference pair moves k with overdrive; a ramp meets the worst
+       phase only by chance.
+     - serious
+     - k = 1.6 from a passive ratio, judged on va just after the read instant; no flag
+       required up to 75 nA in the worst phase. The overload bench places va 15 mV inside its
+       threshold at a decision with a placement current that stops by itself, then holds
+       75 nA for four clocks and 450 nA.
+     - overload_threshold at every corner and in 25 samples at ss_cold, ss_hot and ff_hot;
+       overload_false 0 at every corner. overload_missed is not met at ss_hot and ff_hot
+       (one read each, doc/failures/overload-tracking-error.rst, signoff/pending).
+   * - 60
+     - The wake criterion as first written failed a settled va on the strobe's kicks.
+     - serious
+     - The spread over sample instants, each about 230 ns after a kick.
+     - wake known-answer test: a settled va with a step after every edge passes.
+   * - 62
+     - The shortest reset never ran on transistors.
+     - minor
+     - The wake bench releases pd 4 ns before a falling edge too. With four reset edges that
+       release left va unsettled by 2.75 to 5.66 mV (doc/failures/wake-shortest-reset.rst),
+       so the controller now holds reset for five falling edges, four whole clocks.
+     - wake bench at every corner; logic bench.
+   * - 63
+     - Four StrongARMs kick va, and no budget covered their sum.
+     - minor
+     - The comparator bench strobes both comparators with the detector beside them and
+       reads the kick on va over every event of the cycle.
+     - comparator_kick at every corner; strobe_margin on the step bench with the detector's
+       load on the strobe.
+
+Changes found in stage 5
+------------------------
+
+Reset of five edges
+  Released 4 ns before a falling edge, a reset of four edges left three clocks and 4 ns
+  before ready, and va was still returning from the dip that the OTA makes while nbias rises.
+  The controller holds reset for five falling edges after pd falls, so ready comes 2.0 to
+  2.5 us after the release. The benches release pd 500 ns earlier where they had room, and the
+  step and overload benches run 500 ns longer.
+
+Tracking error at 450 nA
+  A step of the photocurrent from 75 to 450 nA moves S by 3.6 to 3.9 mV at ss_hot and ff_hot
+  within a few tens of ns, through the loop's finite gain-bandwidth, whatever va does. At the
+  first read after the step va can still lie inside vmid ± 1.6·Vs, and no detector on va or on
+  the comparators' decisions can flag that read (doc/failures/overload-tracking-error.rst).
+
+Detector load on vmid
+  The divider returns up to 0.3 uA into vmid, which moves the shared reference by up to
+  0.3 mV through the benches' 1 kohm as va moves. It costs about 0.13 points of disc at tt
+  and ff_hot and raises the model's residue error, since the model holds vmid still.
+
 Changes found in stage 4
 ------------------------
 

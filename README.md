@@ -18,13 +18,15 @@ Integrator Design", IEEE Transactions on Circuits and Systems I, 59(7), 2012.
          |                  |                                      | strobe          ^
     photodiode            [Cf]  reset switch, park switch          v                 |
          |                  |       |                        comparators' clock [ controller ]--> count[9:0]
-         +-------- S --(-)[ OTA ]---+--- va (residue) --> ADC               (SystemVerilog) ovf ready
-                vmid --(+)   ^      +-->[ comparator up: va > vrefp ]------- up   ^   ^
-                             | nbias+-->[ comparator dn: va < vrefn ]------- dn --+   |
-  iref -->[ bias ]-----------+                                                        |
+         +-------- S --(-)[ OTA ]---+--- va (residue) --> ADC               (SystemVerilog) ovf olf ready
+                vmid --(+)   ^      +-->[ comparator up: va > vrefp ]------- up   ^   ^   ^
+                             |      +-->[ comparator dn: va < vrefn ]------- dn --+   |   |
+                             | nbias+-->[ overload: |va - vmid| > 1.6 Vs ]-- over ----+   |
+  iref -->[ bias ]-----------+                                                            |
 ```
 
-The analog front end (cells/afe.spice) holds the core, two comparators, bias and phases. The
+The analog front end (cells/afe.spice) holds the core, two comparators, the overload detector,
+bias and phases. The
 core (cells/core.spice) holds the OTA, the packet network, Cf, the reset switch from va to S
 and the park switch that holds S at vmid in power-down. The core is drawn (layout/core.py) and
 every bench simulates its extracted netlist. The OTA's output leaves the core as ota_out,
@@ -39,13 +41,27 @@ drawn core.
 | comparator | cells/comparator.spice | vdda vss clk pd inp inn out |
 | bias | cells/bias.spice | vdda vss iref pd nbias |
 | phases | cells/phases.spice | vdda vss clk pd rst dump_up dump_dn p_pre p_as p_am p_bm p_bs strobe |
-| afe | cells/afe.spice | vdda vss clk pd iref vmid vrefp vrefn pdin va rst dump_up dump_dn up dn |
-| controller | rtl/controller.sv | clk pd up dn, rst dump_up dump_dn ready count[9:0] ovf |
+| overload | cells/overload.spice | vdda vss clk pd va vmid vrefp vrefn over |
+| afe | cells/afe.spice | vdda vss clk pd iref vmid vrefp vrefn pdin va rst dump_up dump_dn up dn over |
+| controller | rtl/controller.sv | clk pd up dn over, rst dump_up dump_dn ready count[9:0] ovf olf |
 
-The controller registers on the falling edge of clk. After pd falls it holds rst high and ready
-low for four falling edges. The count is two's complement from -512 to +511, saturates at both
-ends and sets a sticky ovf. Each decision moves one packet in the low half of the next clock;
-with up and dn both high nothing moves and nothing is counted.
+The controller registers on the falling edge of clk. pd resets it at once, and its release
+reaches the registers through two flops on the falling edge, so rst stays high and ready low
+until the fifth falling edge after pd falls: reset lasts four whole clocks after the first
+edge, wherever in the clock pd falls. The count is two's complement from -512 to +511,
+saturates at both ends and sets a sticky ovf. Each decision moves one packet in the low half
+of the next clock; with up and dn both high nothing moves and nothing is counted.
+
+The overload detector (cells/overload.spice) judges va just after the residue's read
+instant. A divider of eight equal poly units from va to vmid, tapped at 5/8 and compensated by
+a MIM across its upper units, is compared against vrefp and vrefn by two comparators of the
+ordinary kind, so it trips where va lies beyond vmid ± k·Vs with k = 1.6, a ratio that follows
+Vs. Its comparators are enabled 7 to 13 ns after the strobe falls, after the read instant and
+before the dump window opens, and reset when the strobe rises, with the loop's comparators.
+The controller registers the decision at the next falling edge into olf, a sticky flag cleared
+by pd and rst. olf marks a reading taken while va was beyond the range in which the loop holds
+S, for example light above the column's rate of one packet a clock (Vs/g, 234 to 306 nA over
+the corners) or a pulse whose charge in one clock exceeds va's range.
 
 ## Results
 
