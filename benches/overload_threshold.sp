@@ -4,10 +4,11 @@ mimtally overload_threshold: the overload detector's trip points above and below
 .include ../cells/overload.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* at the default reltol the sr latches flip at clock edges and decisions go wrong.
-* klu, bypass and trtol 20 halve the run time, and gave the same decisions as plain
-* reltol 1e-4 with a 2 ns step over a 42-clock sweep at tt.
-.options reltol=1e-4 trtol=20 bypass=1
+* at the default reltol the sr latches flip at clock edges and decisions go wrong, and at
+* trtol 20 decisions within 3 mV of the trip at va came out either way. At reltol 3e-4 with
+* bypass and klu, 0.45 mV steps of va gave monotonic decisions that tripped within 0.5 mV of
+* vrefp and vrefn at the tap at tt, ss_cold and ff_hot, as plain reltol 1e-4 did at tt.
+.options reltol=3e-4 bypass=1
 .options klu
 
 vdda vdda 0 {vdd}
@@ -45,21 +46,19 @@ cbs p_bs vss 30f
 cstrobe strobe vss 30f
 cstrobew strobe vss 20f
 
-* va: a staircase, one level a clock, each changed at the clock's rising edge, 258 ns (six
-* time constants of the tap) before the decision that it is for. k steps 1.40, 1.50, then by
-* 0.025 to 1.70, then 1.80, so the edges of the row's band are decision levels and the trip is
-* found to 0.0125 within it. The levels carry the divider's 1.5 mV drop across the 5 kohm, so
-* the decisions land near those values of k.
-vva_up va_up_s vss pwl(0 1.3215 550n 1.3215 560n 1.3515 1050n 1.3515 1060n 1.3590 1550n 1.3590
-+ 1560n 1.3665 2050n 1.3665 2060n 1.3740 2550n 1.3740 2560n 1.3815 3050n 1.3815 3060n 1.3890
-+ 3550n 1.3890 3560n 1.3965 4050n 1.3965 4060n 1.4040 4550n 1.4040 4560n 1.4115 5050n 1.4115
-+ 5060n 1.4415)
+* va: a staircase, one level a clock, each changed at the clock's rising edge, 250 ns before
+* the decision that it is for. k steps 1.40, 1.50, 1.55, then by 0.025 to 1.65, then 1.70 and
+* 1.80, so the edges of the row's band are decision levels and the trip is found to 0.0125
+* around 1.6. The levels carry the divider's 1.5 mV drop across the 5 kohm, so the decisions
+* land near those values of k.
+vva_up va_up_s vss pwl(0 1.3215 550n 1.3215 560n 1.3515 1050n 1.3515 1060n 1.3665 1550n 1.3665
++ 1560n 1.3740 2050n 1.3740 2060n 1.3815 2550n 1.3815 2560n 1.3890 3050n 1.3890 3060n 1.3965
++ 3550n 1.3965 3560n 1.4115 4050n 1.4115 4060n 1.4415)
 rva_up va_up_s va_up 5k
 cva_up va_up vss 250f
-vva_dn va_dn_s vss pwl(0 0.4785 550n 0.4785 560n 0.4485 1050n 0.4485 1060n 0.4410 1550n 0.4410
-+ 1560n 0.4335 2050n 0.4335 2060n 0.4260 2550n 0.4260 2560n 0.4185 3050n 0.4185 3060n 0.4110
-+ 3550n 0.4110 3560n 0.4035 4050n 0.4035 4060n 0.3960 4550n 0.3960 4560n 0.3885 5050n 0.3885
-+ 5060n 0.3585)
+vva_dn va_dn_s vss pwl(0 0.4785 550n 0.4785 560n 0.4485 1050n 0.4485 1060n 0.4335 1550n 0.4335
++ 1560n 0.4260 2050n 0.4260 2060n 0.4185 2550n 0.4185 2560n 0.4110 3050n 0.4110 3060n 0.4035
++ 3550n 0.4035 3560n 0.3885 4050n 0.3885 4060n 0.3585)
 rva_dn va_dn_s va_dn 5k
 cva_dn va_dn vss 250f
 
@@ -73,7 +72,7 @@ xload_dn over_dn vss vss vddd vddd over_dn_load sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save clk vdda vmid vrefp vrefn va_up va_dn over_up over_dn xup.en xdn.en
-tran 2n 5.81u 0 100n
+tran 2n 4.81u 0 100n
 rusage time traniter tranpoints
 wrdata overload_threshold.dat clk vdda vmid vrefp vrefn va_up va_dn over_up over_dn xup.en xdn.en
 .endc

@@ -10,9 +10,12 @@ flagged and at the first that was.
 """
 import os
 
-import numpy as np
+# numpy's blas would start a thread a core at import, which costs more cpu than the whole script
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-from waveforms import edges, read_wrdata, run_folder
+import numpy as np  # noqa: E402
+
+from waveforms import edges, read_wrdata, run_folder  # noqa: E402
 
 COLUMNS = ["clk", "vdda", "vmid", "vrefp", "vrefn", "va_up", "va_dn", "over_up", "over_dn", "en_up", "en_dn"]
 K_CENTRE = 1.6

@@ -14,7 +14,8 @@ clock costs about 0.6 s whatever the sweep does between the edges.
 
 Fix
 ---
-va is a staircase of eleven levels in k: 1.40, 1.50, then 0.025 apart to 1.70, then 1.80. The
-edges of the row's band are decision levels, so the verdict does not depend on the step, and
-the trip is found to 0.0125 inside the band. The time step is limited to 100 ns, and klu,
-bypass and trtol 20 are set. A run takes about 10 s of CPU at tt.
+va is a staircase of nine levels in k: 1.40, 1.50, 1.55, then 0.025 apart to 1.65, then 1.70
+and 1.80. The edges of the row's band are decision levels, so the verdict does not depend on
+the step, and the trip is found to 0.0125 around 1.6. The time step is limited to 100 ns, the
+deck runs at reltol 3e-4 with bypass and klu, and the figures script keeps numpy's BLAS to one
+thread. A run takes about 9 s of CPU at tt.

@@ -16,6 +16,8 @@ flips. It is numerical: the same sweep at reltol 1e-4 is clean.
 
 Fix
 ---
-The bench runs at reltol 1e-4, as the comparator bench does. klu, bypass and trtol 20 win back
-about half of the time, and gave the same decisions over a 42-clock sweep at tt as plain
-reltol 1e-4 with a 2 ns step.
+The bench runs at reltol 3e-4 with bypass and klu. A sweep of va in 0.45 mV steps then gave
+monotonic decisions at tt, ss_cold and ff_hot, tripping within 0.5 mV of the reference at
+the tap, as plain reltol 1e-4 with a 2 ns step did at tt. trtol 20, tried for speed, is left
+out: with it decisions within 3 mV of the trip at va came out either way, while trtol 10 and
+14 were clean.

@@ -7,7 +7,7 @@ from synthetic import write_wrdata
 PERIOD = 500e-9
 RISE = 50e-9
 FALL = 300e-9
-LEVELS = [1.40] + [1.5 + 0.025 * step for step in range(9)] + [1.80]
+LEVELS = [1.40, 1.50, 1.55, 1.575, 1.60, 1.625, 1.65, 1.70, 1.80]
 
 
 def ramp_edges(time, ups, downs, width, high=1.8):
@@ -69,16 +69,16 @@ def test_trip_points_of_both_instances(tmp_path, capsys):
     run(tmp_path, k_up=1.61, k_dn=1.53)
     values = printed(capsys)
     assert values["overload_k_up"] == pytest.approx(1.6125, abs=1e-4)
-    assert values["overload_k_dn"] == pytest.approx(1.5375, abs=1e-4)
-    assert values["overload_k"] == pytest.approx(1.5375, abs=1e-4)
+    assert values["overload_k_dn"] == pytest.approx(1.525, abs=1e-4)
+    assert values["overload_k"] == pytest.approx(1.525, abs=1e-4)
 
 
 def test_trip_points_swapped(tmp_path, capsys):
     run(tmp_path, k_up=1.53, k_dn=1.61)
     values = printed(capsys)
-    assert values["overload_k_up"] == pytest.approx(1.5375, abs=1e-4)
+    assert values["overload_k_up"] == pytest.approx(1.525, abs=1e-4)
     assert values["overload_k_dn"] == pytest.approx(1.6125, abs=1e-4)
-    assert values["overload_k"] == pytest.approx(1.5375, abs=1e-4)
+    assert values["overload_k"] == pytest.approx(1.525, abs=1e-4)
 
 
 def test_trip_outside_the_band_reads_outside(tmp_path, capsys):
@@ -97,7 +97,7 @@ def test_vs_read_at_the_references(tmp_path, capsys):
     overload_figures.main(str(tmp_path))
     values = printed(capsys)
     assert values["overload_k_up"] == pytest.approx(1.6125 / 2, abs=1e-4)
-    assert values["overload_k_dn"] == pytest.approx(1.5375 / 2, abs=1e-4)
+    assert values["overload_k_dn"] == pytest.approx(1.525 / 2, abs=1e-4)
 
 
 def test_vmid_read_at_its_node(tmp_path, capsys):
@@ -108,7 +108,7 @@ def test_vmid_read_at_its_node(tmp_path, capsys):
     overload_figures.main(str(tmp_path))
     values = printed(capsys)
     up = ((0.9 + 0.3 * 1.6 - 0.91) / 0.29 + (0.9 + 0.3 * 1.625 - 0.91) / 0.29) / 2
-    down = ((0.91 - 0.9 + 0.3 * 1.525) / 0.31 + (0.91 - 0.9 + 0.3 * 1.55) / 0.31) / 2
+    down = ((0.91 - 0.9 + 0.3 * 1.50) / 0.31 + (0.91 - 0.9 + 0.3 * 1.55) / 0.31) / 2
     assert values["overload_k_up"] == pytest.approx(up, abs=1e-4)
     assert values["overload_k_dn"] == pytest.approx(down, abs=1e-4)
 
