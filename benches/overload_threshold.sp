@@ -4,11 +4,12 @@ mimtally overload_threshold: the overload detector's trip points above and below
 .include ../cells/overload.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* at the default reltol the sr latches flip at clock edges and decisions go wrong, and at
-* trtol 20 decisions within 3 mV of the trip at va came out either way. At reltol 3e-4 with
-* bypass and klu, 0.45 mV steps of va gave monotonic decisions that tripped within 0.5 mV of
-* vrefp and vrefn at the tap at tt, ss_cold and ff_hot, as plain reltol 1e-4 did at tt.
-.options reltol=3e-4 bypass=1
+* at the default reltol the sr latches flip at clock edges and decisions go wrong. bypass, and
+* trtol 20, gave single wrong decisions after the large steps of va in some mismatch samples.
+* At reltol 3e-4 with klu, 0.45 mV steps of va gave the same monotonic decisions as plain
+* reltol 1e-4 with a 2 ns step at tt, tripping within 0.3 mV of vrefp and vrefn at the tap,
+* and so did the four mismatch samples that had misdecided.
+.options reltol=3e-4
 .options klu
 
 vdda vdda 0 {vdd}

@@ -7,7 +7,7 @@
 
 * enable delay
 * clk is the strobe, so the detector decides on its falling edge delayed by this chain of
-* four l 2 stages (6.6 ns at ff hot, 11.8 ns at ss hot), after the residue's read instant
+* four l 2 stages (7.1 ns at ff hot, 12.6 ns at ss hot), after the residue's read instant
 * and before the dump window opens
 * the first stage is a nor with pd, so a clock that runs in power-down leaves the chain and
 * the enable still; its pd pfet is short and doubled, so the clk pfet alone sets the delay
@@ -34,8 +34,8 @@ xenn2 en clk_delayed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 * eight equal units of 200 kohm at tt, three from va to the tap and five from the tap to vmid,
 * so the tap sits at vmid + (va - vmid)/1.6 and k = 1.6 follows vs.
 * 1.6 mohm in all: 0.3 ua into vmid at the trip and 0.2% of a unit's width-length mismatch.
-* With the comparators' inputs (about 70 fF) the tap alone lags va by 22 to 37 ns, so the
-* decision would judge va 10 to 20 ns before the read instant, 0.07 vs at 1 v/us. The mim
+* with the comparators' inputs (about 70 ff) the tap alone lags va by 22 to 37 ns, so the
+* decision would judge va 10 to 20 ns before the read instant, 0.07 vs at 1 v/us. the mim
 * across the upper units is 5/3 of the tap's capacitance, which compensates the divider:
 * the tap settles within 5% in 5 ns at every corner, so va at the decision is judged.
 xcc tap va sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
