@@ -14,7 +14,8 @@ set_timing_derate -late 1.05
 check_setup -verbose
 
 # a lost constraint must not pass as slack: every output and register input needs a timed path
-# (the asynchronous pins are cut by the pd exception)
+# (asynchronous pins are left out here: the release flops' are cut by the pd exception, and
+# the recovery and removal of the others are the asynchronous paths that report_checks prints)
 proc untimed_endpoints { delay } {
   set timed {}
   foreach path [find_timing_paths -path_delay $delay -group_path_count 10000 -endpoint_path_count 1] {
