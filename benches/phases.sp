@@ -42,6 +42,8 @@ xlbs p_bs vdda vss tg_load
 * two comparator clock inputs and wire
 cstrobe strobe vss 30f
 cstrobew strobe vss 20f
+* the overload detector's first long-l stage and enable nor (about 25 fF of gate), and wire
+cstrobeo strobe vss 35f
 
 .control
 set num_threads=1
