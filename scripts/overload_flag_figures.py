@@ -16,7 +16,7 @@ import os
 
 import numpy as np
 
-from waveforms import SAMPLE_BEFORE_EDGE, edges, read_wrdata, run_folder
+from waveforms import SAMPLE_BEFORE_EDGE, edges_after_ready, read_wrdata, run_folder
 
 COLUMNS = ["clk", "ready", "olf", "over", "s", "residue", "photo"]
 ORDINARY = 75e-9
@@ -42,14 +42,10 @@ def reads(trace):
     """Read instants after ready with the falling edge that answers each, and the part that
     each read belongs to: 'ordinary', 'overload' or None."""
     time = trace["time"]
-    low, high = np.min(trace["clk"]), np.max(trace["clk"])
-    if not high - low > 0.5:
-        raise ValueError(f"clock swings only {high - low:.3g} V")
-    falling = edges(time, trace["clk"], (low + high) / 2, rising=False)
-    ready = edges(time, trace["ready"], 0.5, rising=True)
-    if len(ready) == 0:
-        raise ValueError("ready never rises")
-    falling = falling[falling > ready[0] + 1e-9]
+    swing = np.max(trace["clk"]) - np.min(trace["clk"])
+    if not swing > 0.5:
+        raise ValueError(f"clock swings only {swing:.3g} V")
+    falling = edges_after_ready(trace)
     # a read is judged only where the record holds the answer to it
     answered = [index for index in range(len(falling) - 1)
                 if falling[index + 1] + ANSWER_AFTER_EDGE <= time[-1]]

@@ -56,15 +56,20 @@ def decode_count(bits):
     return np.where(value >= 512, value - 1024, value)
 
 
-def sample_instants(trace, clocks):
-    """The first clocks + 1 sample instants after ready, 5 ns before each falling edge."""
+def edges_after_ready(trace):
+    """The falling edges of clk after ready rises."""
     time = trace["time"]
     low, high = np.min(trace["clk"]), np.max(trace["clk"])
     falling = edges(time, trace["clk"], (low + high) / 2, rising=False)
     ready = edges(time, trace["ready"], 0.5, rising=True)
     if len(ready) == 0:
         raise ValueError("ready never rises")
-    falling = falling[falling > ready[0] + 1e-9]
+    return falling[falling > ready[0] + 1e-9]
+
+
+def sample_instants(trace, clocks):
+    """The first clocks + 1 sample instants after ready, 5 ns before each falling edge."""
+    falling = edges_after_ready(trace)
     if len(falling) < clocks + 1:
         raise ValueError(f"only {len(falling)} falling edges after ready, {clocks + 1} needed")
     return falling[:clocks + 1] - SAMPLE_BEFORE_EDGE
@@ -98,12 +103,7 @@ def flagged_clocks(trace, name="olf"):
     """Indices (from 0, the first after ready) of the sample instants at which a 0/1 V flag
     was set, over every clock after ready that the record holds."""
     time = trace["time"]
-    low, high = np.min(trace["clk"]), np.max(trace["clk"])
-    falling = edges(time, trace["clk"], (low + high) / 2, rising=False)
-    ready = edges(time, trace["ready"], 0.5, rising=True)
-    if len(ready) == 0:
-        raise ValueError("ready never rises")
-    instants = falling[falling > ready[0] + 1e-9] - SAMPLE_BEFORE_EDGE
+    instants = edges_after_ready(trace) - SAMPLE_BEFORE_EDGE
     if len(instants) == 0:
         raise ValueError("no clock after ready")
     held = np.searchsorted(time, instants, side="right") - 1
