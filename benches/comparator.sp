@@ -1,94 +1,12 @@
 comparator testbench: delay, kickback, offset, power and power-down current
 
 .include ../cells/comparator.spice
-.include ../cells/overload.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * 1 mV decisions on nodes near 1.2 V need reltol well below the default 1e-3
 .options reltol=1e-4
 
-* supplies, one source per comparator so that each draw is measured alone
-vddu vddu 0 {vdd}
-vddn vddn 0 {vdd}
-vddd vddd 0 {vddd}
-vddc vddc 0 {vdd}
-vddo vddo 0 {vdd}
-
-* strobe: 2 MHz, high 234 ns, through a kit buffer on its own supply
-vstb stb 0 pulse(0 {vdd} 15n 1n 1n 234n 500n)
-xstb stb 0 0 vddc vddc clk sky130_fd_sc_hd__buf_2
-
-* power-down for the first 650 ns, then active
-* pdsel is altered to 0 for the offset search
-vpdm pdm 0 pwl(0 {vdd} 650n {vdd} 651n 0)
-vpdsel pdsel 0 1
-bpd pd 0 v = v(pdm) * v(pdsel)
-
-* input pattern s (volts): +-1 mV decisions, a 200 mV overload each way
-* it changes 300 ns into each cycle, after the strobe has fallen
-* the first decision after wake-up is 20 mV and not judged: with mismatch at ss and -40 C
-* the preamp is still a few mV off 365 ns after pd falls, so a 1 mV decision there can
-* go either way and would leave no edge for the next cycle's delay measure
-vpat pat 0 pwl(0 20m 1300n 20m 1301n -1m 1800n -1m 1801n 1m 2300n 1m 2301n -1m
-+ 2800n -1m 2801n 1m 3300n 1m 3301n -200m 3800n -200m 3801n 1m 4300n 1m 4301n 200m
-+ 4800n 200m 4801n -1m)
-vpatsel patsel 0 1
-
-* kickback window, from just before each strobe until 40 ns after it falls
-* it leaves out the pattern steps, where the input capacitance alone shows
-vwin win 0 pulse(0 1 10n 0.1n 0.1n 280n 500n)
-
-* input offsets: the search's trial value, then the threshold that it found
-vosu osu 0 0
-vosd osd 0 0
-
-* up comparator: va through the OTA output impedance, vrefp from a decoupled reference
-* inpuc and inndc copy the input networks unloaded, as the kickback reference
-bvau vau 0 v = 1.2 + v(pat) * v(patsel) + v(osu)
-rvau vau inpu 5k
-cvau inpu 0 250f
-rvauc vau inpuc 5k
-cvauc inpuc 0 250f
-vrefp refp 0 1.2
-rrefp refp innu 1k
-crefp innu 0 10p
-xup vddu 0 clk pd inpu innu outu comparator
-xbufu outu 0 0 vddd vddd loadu sky130_fd_sc_hd__buf_2
-
-* dn comparator: the pattern is mirrored so that both outputs follow it alike
-vrefn refn 0 0.6
-rrefn refn inpd 1k
-crefn inpd 0 10p
-bvad vad 0 v = 0.6 - v(pat) * v(patsel) - v(osd)
-rvad vad innd 5k
-cvad innd 0 250f
-rvadc vad inndc 5k
-cvadc inndc 0 250f
-xdn vddn 0 clk pd inpd innd outd comparator
-xbufd outd 0 0 vddd vddd loadd sky130_fd_sc_hd__buf_2
-
-* overload detector on the strobe, beside the two comparators
-* in the macro all three sit on one va. Here the detector has a va network of its own from the
-* up comparator's source, and the kick on va is the sum of the three networks' deviations from
-* their copies, which superposes the three kicks as on one node. Its copy carries a copy of the
-* divider, so that the divider's dc current drops the same 1 mV across both 5 kohm.
-vmid mid 0 0.9
-rmid mid vmido 1k
-cmid vmido 0 10p
-rvao vau vao 5k
-cvao vao 0 250f
-rvaoc vau vaoc 5k
-cvaoc vaoc 0 250f
-xovl vddo 0 clk pd vao vmido innu inpd overo overload
-xbufo overo 0 0 vddd vddd loado sky130_fd_sc_hd__buf_2
-xrc1 vaoc rc_1 0 sky130_fd_pr__res_high_po_0p35 l=200
-xrc2 rc_1 rc_2 0 sky130_fd_pr__res_high_po_0p35 l=200
-xrc3 rc_2 rc_3 0 sky130_fd_pr__res_high_po_0p35 l=200
-xrc4 rc_3 rc_4 0 sky130_fd_pr__res_high_po_0p35 l=200
-xrc5 rc_4 rc_5 0 sky130_fd_pr__res_high_po_0p35 l=200
-xrc6 rc_5 rc_6 0 sky130_fd_pr__res_high_po_0p35 l=200
-xrc7 rc_6 rc_7 0 sky130_fd_pr__res_high_po_0p35 l=200
-xrc8 rc_7 vmido 0 sky130_fd_pr__res_high_po_0p35 l=200
+.include comparators.spice
 
 .control
 set num_threads=1
@@ -185,11 +103,8 @@ let delay_lo = worst(worst(worst(dd3, dd4), worst(dd5, dd6)), worst(dd8, dd10))
 let awake = v(win) * (time gt 1000n)
 let kick_up = v(inpu) - v(inpuc)
 let kick_dn = v(innd) - v(inndc)
-let kick_ovl = v(vao) - v(vaoc)
-let kick_va = vecmax(awake * abs(kick_up + kick_dn + kick_ovl))
 let cmp_kick_up_mv = vecmax(awake * abs(kick_up)) * 1e3
 let cmp_kick_dn_mv = vecmax(awake * abs(kick_dn)) * 1e3
-let cmp_kick_overload_mv = vecmax(awake * abs(kick_ovl)) * 1e3
 let kick_ref = vecmax(awake * worst(abs(v(innu) - v(refp)), abs(v(inpd) - v(refn))))
 
 * supply current, four active cycles and one power-down cycle
@@ -197,34 +112,25 @@ meas tran iau avg i(vddu) from=1500n to=3500n
 meas tran iad avg i(vddn) from=1500n to=3500n
 meas tran ipu avg i(vddu) from=100n to=600n
 meas tran ipd avg i(vddn) from=100n to=600n
-meas tran iao avg i(vddo) from=1500n to=3500n
-meas tran ipo avg i(vddo) from=100n to=600n
 let asleep = time lt 600n
 let pd_out = vecmax(asleep * worst(v(outu), v(outd)))
 
 let cmp_delay_ns = worst(delay_hi, delay_lo) * 1e9
 let cmp_delay_hi_ns = delay_hi * 1e9
 let cmp_delay_lo_ns = delay_lo * 1e9
-let cmp_kick_mv = kick_va * 1e3
 let cmp_kick_ref_mv = kick_ref * 1e3
 let cmp_power_uw = worst(-iau, -iad) * vsupply * 1e6
 let cmp_pd_na = worst(-ipu, -ipd) * 1e9
 let cmp_pd_out_mv = pd_out * 1e3
-let overload_power_uw = -iao * vsupply * 1e6
-let overload_pd_na = -ipo * 1e9
 echo "cmp_delay_ns = $&cmp_delay_ns"
 echo "cmp_delay_hi_ns = $&cmp_delay_hi_ns"
 echo "cmp_delay_lo_ns = $&cmp_delay_lo_ns"
-echo "cmp_kick_mv = $&cmp_kick_mv"
 echo "cmp_kick_ref_mv = $&cmp_kick_ref_mv"
 echo "cmp_power_uw = $&cmp_power_uw"
 echo "cmp_pd_na = $&cmp_pd_na"
 echo "cmp_pd_out_mv = $&cmp_pd_out_mv"
 echo "cmp_kick_up_mv = $&cmp_kick_up_mv"
 echo "cmp_kick_dn_mv = $&cmp_kick_dn_mv"
-echo "cmp_kick_overload_mv = $&cmp_kick_overload_mv"
-echo "overload_power_uw = $&overload_power_uw"
-echo "overload_pd_na = $&overload_pd_na"
 
 .endc
 

@@ -23,8 +23,8 @@ packet moves va by one residue span. The technique follows M. D. Bryant et al., 
 | Photocurrent | 0 to 60 nA, simulated |
 | Core, drawn | 157.8 x 57.6 um (9088 um2) |
 
-The analog front end (afe, cells/afe.spice) holds the core, two comparators, the bias and the
-phase generator. The core (cells/core.spice, drawn by layout/core.py) holds the OTA, the packet
+The analog front end (afe, cells/afe.spice) holds the core, two comparators, the overload
+detector, the bias and the phase generator. The core (cells/core.spice, drawn by layout/core.py) holds the OTA, the packet
 network with its dummy, Cf, the reset switch and the park switch. The controller
 (rtl/controller.sv) is synthesisable SystemVerilog and runs from vddd.
 
@@ -46,18 +46,18 @@ network with its dummy, Cf, the reset switch and the park switch. The controller
  |      |         | S               |   va > vrefp         |             |    |
 pdin -------------+---[ Cf ]---+    | comparator dn        |--- dn ---+  |    |
  |      |         |            |    |   va < vrefn         |          |  |    |
- |      |         +--(-)       |    +-----------+----------+          |  |    |
- |      |           [ OTA ]----+----------------+                     |  |    |
- |      +------------(+)       |                                      |  |    |
- |              reset switch,  |                                      |  |    |
- |              va to S (rst)  |                                      |  |    |
- +-----------------------------|--------------------------------------|--|----+
-                               v                                      v  v
+ |      |         +--(-)       |    | overload detector    |-- over +  |  |    |
+ |      |           [ OTA ]----+    |   |va - vmid| > 1.6 Vs         |  |  |    |
+ |      +------------(+)       |    +-----------+----------+       |  |  |    |
+ |              reset switch,  +----------------+                  |  |  |    |
+ |              va to S (rst)  |                                   |  |  |    |
+ +-----------------------------|-----------------------------------|--|--|----+
+                               v                                   v  v  v
                          va to the column ADC                   +--------------+
                                                                 |  controller  |
           rst, dump_up, dump_dn to phases and core  <-----------|  (vddd)      |
                                                                 +--------------+
-                                                                count[9:0] ovf ready
+                                                                count[9:0] ovf olf ready
 ```
 
 ## Pins
@@ -80,15 +80,17 @@ hold vddd equal to vdda at every corner, and other combinations are not simulate
 | va | output | vdda | residue voltage for the column ADC | 200 fF of kit MIM (9.85 x 9.85 um) |
 | count[9:0] | output | vddd | count m, two's complement | controller output |
 | ovf | output | vddd | overflow, sticky | controller output |
+| olf | output | vddd | overload, sticky: a reading was taken with va beyond vmid ± 1.6·Vs | controller output |
 | ready | output | vddd | reset done, readings valid | controller output |
 
-The analog front end and the controller are joined by five nets. Each must pass through a kit
+The analog front end and the controller are joined by six nets. Each must pass through a kit
 buffer as in benches/column.spice, since the benches judge the timing with those loads.
 
 | Net | From | To | Function | Interface in the benches |
 |---|---|---|---|---|
 | up | comparator up | controller | va was above vrefp at the strobe | sky130_fd_sc_hd__buf_2 on vddd |
 | dn | comparator dn | controller | va was below vrefn at the strobe | sky130_fd_sc_hd__buf_2 on vddd |
+| over | overload detector | controller | va lay beyond vmid ± 1.6·Vs just after the last read instant | sky130_fd_sc_hd__buf_2 on vddd |
 | rst | controller | phases, core | closes the reset switch, blocks dumps | sky130_fd_sc_hd__buf_2 on vddd |
 | dump_up | controller | phases | up packet in the next low half clock | sky130_fd_sc_hd__buf_2 on vddd |
 | dump_dn | controller | phases | down packet in the next low half clock | sky130_fd_sc_hd__buf_2 on vddd |
@@ -118,7 +120,8 @@ which takes plate A's parasitic charge back out of each up packet.
 | strobe rises, comparators evaluate | after the precharge starts, at least 5 ns after the dump switches open |
 | decisions held | in the comparators' SR latches until the next strobe |
 | residue sample instant | 5 ns before the falling edge |
-| strobe falls, controller registers up and dn | falling edge |
+| strobe falls, controller registers up, dn and over | falling edge |
+| overload detector decides | 7 to 13 ns after the falling edge, before the dump window opens |
 | dump window (p_as, or p_am and p_bs) | from at least 10 ns after the falling edge to the next rising edge |
 
 The strobe never overlaps a dump, so comparator kickback is not trapped on Cp. The residue must
@@ -140,10 +143,12 @@ dotted lines the rising edges of the strobe.
 |---|---|---|---|
 | count | 10 | 0 | m in two's complement from -512 to +511, stepped by one per decision and saturating at both ends |
 | ovf | 1 | 0 | set when a step is asked at either end of the count, cleared only by reset |
-| ready | 1 | 0 | high from the fourth falling edge after pd falls |
+| olf | 1 | 0 | set at the falling edge after the detector flags a read, held low while rst is high, cleared only by reset |
+| ready | 1 | 0 | high from the fifth falling edge after pd falls |
 | rst | 1 | 1 | closes the reset switch from va to S and blocks dumps, falls as ready rises |
 | dump_up, dump_dn | 1 each | 0 | packet request for the low half that follows |
-| reset_edges | 3 | 0 | falling edges counted since pd fell |
+| released | 2 | 0 | pd's release synchroniser, clocked on the falling edge; the other registers take their reset from it |
+| reset_edges | 2 | 0 | falling edges counted after the synchroniser's two |
 
 A decision of up moves an up packet and counts up, and a decision of dn does the opposite. With
 up and dn high together, no packet moves and nothing is counted. At either end of the count the
@@ -166,8 +171,40 @@ it has been asserted. While pd is high the controller is held in reset (rst high
 the phase outputs and the strobe are held low, the comparators stay reset, the bias opens the
 iref path and pulls nbias to vss, the OTA is off and the park switch holds S at vmid. The clock
 may keep running. After pd falls, the bias restarts, the OTA settles va to its reset level
-through the closed reset switch, and the controller raises ready at the fourth falling edge of
-clk. pd cuts a dump at once, without waiting for the clock.
+through the closed reset switch, and the controller raises ready at the fifth falling edge of
+clk after pd falls, so that reset lasts four whole clocks after the first edge wherever pd
+falls. pd's release reaches the registers through two flops on the falling edge. Timing of the
+routed controller puts their uncertain window 0.3 to 1.4 ns after an edge, so where pd falls
+that close after an edge, ready may come one edge early, after a reset of four clocks less
+about a ns. pd cuts a dump at once, without waiting for the clock.
+
+### Overload flag
+
+One packet moves in a clock at most, so the column carries at most Vs/g a clock, g being the
+core's charge gain: @@RATE nA at tt, ss_cold, ss_hot and ff_hot, about four times
+full scale. Above that rate, or for a pulse whose charge in one clock exceeds va's range, va
+runs past the range in which the OTA holds S at vmid, and each packet then dumps against a
+displaced S and moves more charge than it counts. When the light falls back the loop
+recovers, and the reading is low by the charge lost, with no other sign of it.
+
+The overload detector judges va at every clock, 7 to 13 ns after the falling edge, against
+vmid ± k·Vs. k comes from a divider of eight equal poly units between va and vmid, so it
+follows Vs and neither temperature nor the comparators' overdrive moves it. The controller
+registers the decision at the next falling edge into olf, which stays set until pd or rst.
+
+| Figure | Condition | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| Rate, Vs/g | one packet a clock at 2 MHz | @@RATE_ROW | model bench, extracted core |
+| k, upper and lower trip | slow staircase of va, 1.40 to 1.80·Vs | @@K_ROW | schematic |
+| k, mismatch | 25 samples, least and greatest of either trip | | @@KMM_ROW | schematic |
+
+A reading taken while olf is set may be low by any amount, and should be treated as at least
+the largest reading of the range. olf is never set in ordinary operation: the overload bench
+holds 75 nA (1.25 times full scale) for four clocks in the worst phase, va 15 mV inside a
+threshold at a decision, with no flag at any corner. At the first read after a step to 450 nA,
+however, the loop's tracking error moves S by 3.6 to 3.9 mV at ss_hot and ff_hot while va may
+still lie inside the band, and that read carries an error of about 1.3% of a packet with olf
+clear; the flag comes one clock later (doc/failures/overload-tracking-error.rst).
 
 ### Timing characteristics
 
