@@ -181,8 +181,8 @@ about a ns. pd cuts a dump at once, without waiting for the clock.
 ### Overload flag
 
 One packet moves in a clock at most, so the column carries at most Vs/g a clock, g being the
-core's charge gain: @@RATE nA at tt, ss_cold, ss_hot and ff_hot, about four times
-full scale. Above that rate, or for a pulse whose charge in one clock exceeds va's range, va
+core's charge gain: 268, 306, 306 and 234 nA at tt, ss_cold, ss_hot and ff_hot, about four
+times full scale. Above that rate, or for a pulse whose charge in one clock exceeds va's range, va
 runs past the range in which the OTA holds S at vmid, and each packet then dumps against a
 displaced S and moves more charge than it counts. When the light falls back the loop
 recovers, and the reading is low by the charge lost, with no other sign of it.
@@ -194,9 +194,9 @@ registers the decision at the next falling edge into olf, which stays set until 
 
 | Figure | Condition | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Rate, Vs/g | one packet a clock at 2 MHz | @@RATE_ROW | model bench, extracted core |
-| k, upper and lower trip | slow staircase of va, 1.40 to 1.80·Vs | @@K_ROW | schematic |
-| k, mismatch | 25 samples, least and greatest of either trip | | @@KMM_ROW | schematic |
+| Rate, Vs/g | one packet a clock at 2 MHz, nA | 268 | 306 | 306 | 234 | model bench, extracted core |
+| k, upper and lower trip | a staircase of nine levels of va from 1.40 to 1.80·Vs, so each trip is known to within 0.0125 near 1.6 | 1.588, 1.613 | 1.588, 1.613 | 1.588, 1.588 | 1.587, 1.612 | schematic |
+| k, mismatch | 25 samples, least and greatest of the trip farther from 1.6 | | 1.563 to 1.638 | 1.526 to 1.675 | 1.525 to 1.674 | schematic |
 
 A reading taken while olf is set may be low by any amount, and should be treated as at least
 the largest reading of the range. olf is never set in ordinary operation: the overload bench
@@ -208,21 +208,23 @@ clear; the flag comes one clock later (doc/failures/overload-tracking-error.rst)
 
 ### Timing characteristics
 
-The figures below come from the clean-clone CI run of commit d8a673c.
+The figures below come from the clean-clone CI run of commit 16b50c4.
 
 | Parameter | Condition | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
 | Non-overlap t_no | dump phase off to precharge on | at least 3 ns | 6.04 | 8.60 | 9.41 | 5.19 | schematic |
 | Phase overlap | phase pairs on together, above 10% of vdda | at most 0 pairs | 0 | 0 | 0 | 0 | schematic |
-| Strobe margin | dump switch open to strobe, at the switch gates | at least 5 ns | 10.1 | 14.2 | 15.7 | 8.71 | extracted core |
-| Window margin | falling edge to dump switch closing, at the switch gates | at least 10 ns | 18.5 | 25.7 | 28.2 | 15.9 | extracted core |
+| Strobe margin | dump switch open to strobe, at the switch gates | at least 5 ns | 10.2 | 14.3 | 15.8 | 8.76 | extracted core |
+| Window margin | falling edge to dump switch closing, at the switch gates | at least 10 ns | 18.4 | 25.6 | 28.2 | 15.9 | extracted core |
 | Comparator decision | 1 mV overdrive at 0.6 and 1.2 V | at most 20 ns | 0.87 | 1.48 | 1.29 | 0.65 | schematic |
 | Bias settling | pd fall to nbias within 1 mV of final | at most 1 us | 0.50 | 0.49 | 0.56 | 0.54 | schematic |
-| Wake-up | pd fall to the latest of ready, nbias within 1 mV and va within 1 mV while rst is high | at most 5 us | 1.65 | 1.65 | 1.65 | 1.65 | extracted core |
+| Wake-up | pd fall to the latest of ready, nbias within 1 mV and va settled (a spread of at most 1 mV over the sample instants of the last three clocks in reset), the worse of a release after a rising edge and one 4 ns before a falling edge | at most 5 us | 2.15 | 2.15 | 2.15 | 2.15 | extracted core |
+| Spread of va at the end of reset | as above, the worse release | at most 1 mV | 0.0000 | 0.0021 | 0.0001 | 0.0002 | extracted core |
+| Overload detector decision | falling edge to the detector's enable | at least 5 ns | 8.48 | 11.95 | 12.56 | 7.10 | schematic |
 
 ## Electrical characteristics
 
-The figures below come from the clean-clone CI run of commit d8a673c, which ran `signoff run`
+The figures below come from the clean-clone CI run of commit 16b50c4, which ran `signoff run`
 on signoff/mimtally.toml and signoff/core.toml. An empty cell is a corner at which the row is
 not run. "Extracted core" marks a bench whose deck holds the core as extracted from its layout
 (capacitance only) beside schematic comparators, bias and phases. "Schematic" marks a block
@@ -238,33 +240,38 @@ model/mimtally.py with its parameters from block benches at the same corner.
 
 | Parameter | Condition | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Packet discontinuity | worse of an up and a down step, six clocks each, before trim | at most 2% of a packet | 0.066 | 0.091 | 0.046 | 0.076 | extracted core |
-| Packet discontinuity, iref 1.8 and 2.2 uA | as above | at most 2% of a packet | 0.085, 0.053 | 0.085, 0.097 | 0.076, 0.021 | 0.103, 0.051 | extracted core |
+| Packet discontinuity | worse of an up and a down step, six clocks each, before trim | at most 2% of a packet | 0.193 | 0.153 | 0.152 | 0.212 | extracted core |
+| Packet discontinuity, iref 1.8 and 2.2 uA | as above | at most 2% of a packet | 0.212, 0.177 | 0.162, 0.148 | 0.182, 0.128 | 0.239, 0.191 | extracted core |
 | Packet discontinuity, core configuration | signoff/core.toml, as above | at most 2% of a packet | 0.065 | 0.089 | 0.038 | 0.089 | extracted core |
-| Packet discontinuity, mismatch | worst of 25 fixed-seed samples | at most 2% of a packet | | 0.93 | 0.90 | | extracted core |
-| Packet discontinuity, mismatch, 3 sigma | signed, worse step, mean + 3 sigma of 25 samples | at most 2% of a packet | | 1.19 | 1.30 | 1.29 | extracted core |
-| Packet discontinuity, mismatch, each step | signed, mean - 3 sigma and mean + 3 sigma of 25 samples, up; down | -2 to 2% of a packet | | -0.99, 0.89; -0.99, 0.85 | -0.98, 0.89; -0.92, 1.02 | -1.05, 0.87; -0.93, 1.03 | extracted core |
-| Residual on S at dump switch opening | worse of up and down, iref 2 uA; 1.8 and 2.2 uA | at most 0.05% of a packet | 0.0005; 0.0010, 0.0001 | 0.0117; 0.0140, 0.0100 | 0.0021; 0.0034, 0.0013 | 0.0032; 0.0043, 0.0018 | extracted core |
+| Packet discontinuity, mismatch | worst of 25 fixed-seed samples | at most 2% of a packet | | 1.04 | 1.00 | | extracted core |
+| Packet discontinuity, mismatch, 3 sigma | signed, worse step, mean - 3 sigma and mean + 3 sigma of 25 samples | at most 2% of a packet | | -1.15, 0.56 | -1.20, 0.86 | -1.26, 0.74 | extracted core |
+| Packet discontinuity, mismatch, each step | signed, mean - 3 sigma and mean + 3 sigma of 25 samples, up; down | -2 to 2% of a packet | | -1.10, 0.78; -0.89, 0.50 | -1.09, 0.78; -0.74, 0.60 | -1.19, 0.73; -0.76, 0.63 | extracted core |
+| Residual on S at dump switch opening | worse of up and down, iref 2 uA; 1.8 and 2.2 uA | at most 0.05% of a packet | 0.0009; 0.0012, 0.0001 | 0.0117; 0.0139, 0.0099 | 0.0023; 0.0037, 0.0016 | 0.0035; 0.0044, 0.0022 | extracted core |
 | Miscount | 0 to 60 nA ramp over 100 clocks after ready | at most 0 clocks | 0 | 0 | 0 | 0 | extracted core |
-| Headroom | least distance of va, S and both packet plates from either rail over the ramp | at least 0.2 V | 0.505 | 0.330 | 0.348 | 0.663 | extracted core |
-| Phase margin, integrating | Cf, photodiode, 200 fF and both comparator inputs, the lower of Cp on and off S | at least 55 deg | 80.2 | 93.2 | 82.6 | 69.3 | extracted core |
-| Phase margin, integrating, iref 1.8 and 2.2 uA | as above | at least 55 deg | 78.0, 82.3 | 90.7, 95.4 | 80.4, 84.7 | 67.7, 70.8 | extracted core |
-| Phase margin, reset | real reset switch closed | at least 45 deg | 58.3 | 51.6 | 60.4 | 49.9 | extracted core |
-| Phase margin, reset, iref 1.8 and 2.2 uA | as above | at least 45 deg | 57.6, 57.9 | 55.7, 46.9 | 59.9, 59.9 | 47.5, 52.0 | extracted core |
-| Loop bandwidth | the lower of Cp on and off S | at least 7 MHz | 9.01 | 14.1 | 7.42 | 7.29 | extracted core |
+| Headroom | least distance of va, S and both packet plates from either rail over the ramp | at least 0.2 V | 0.503 | 0.329 | 0.347 | 0.662 | extracted core |
+| Overload flag on the ramp | clocks with olf set | at most 0 | 0 | 0 | 0 | 0 | extracted core |
+| Overload flag at 75 nA, worst phase | clocks flagged, either direction | at most 0 | 0 | 0 | 0 | 0 | extracted core |
+| Overload reads missed | reads with S moved by more than 3 mV and olf clear one clock later, 75 then 450 nA | at most 0 | 0 | 0 | 1 (not met) | 1 (not met) | extracted core |
+| Overload threshold k | the trip farther from 1.6 | 1.5 to 1.7 | 1.588 | 1.613 | 1.588 | 1.587 | schematic |
+| Overload threshold k, mismatch | 25 samples, least and greatest | 1.5 to 1.7 | | 1.563 to 1.638 | 1.526 to 1.675 | 1.525 to 1.674 | schematic |
+| Phase margin, integrating | Cf, photodiode, 200 fF, both comparators and the overload detector on va, the least of Cp off S, plate A on S and plate B on S | at least 55 deg | 79.6 | 92.5 | 82.0 | 68.8 | extracted core |
+| Phase margin, integrating, iref 1.8 and 2.2 uA | as above | at least 55 deg | 77.5, 81.7 | 90.1, 94.6 | 79.9, 84.0 | 67.3, 70.3 | extracted core |
+| Phase margin, reset | real reset switch closed | at least 45 deg | 57.7 | 51.6 | 59.8 | 49.2 | extracted core |
+| Phase margin, reset, iref 1.8 and 2.2 uA | as above | at least 45 deg | 56.9, 57.5 | 55.5, 47.1 | 59.2, 59.4 | 46.9, 51.3 | extracted core |
+| Loop bandwidth | the least of Cp off S, plate A on S and plate B on S | at least 7 MHz | 8.98 | 14.0 | 7.39 | 7.27 | extracted core |
 | Reset switch | closed, at 0.9 V | at most 300 ohm | 45 | 240 | 125 | 29 | extracted core |
-| Active power | vdda, 20 clocks at 60 nA | at most 220 uW | 153.5 | | | | extracted core |
-| Power-down current | vdda and iref, clock running | at most 2 uA | | | | 0.233 | extracted core |
+| Active power | vdda, 20 clocks at 60 nA | at most 220 uW | 160.6 | | | | extracted core |
+| Power-down current | vdda and iref, clock running | at most 2 uA | | | | 0.238 | extracted core |
 | OTA DC gain | the least of va = 0.45, 0.9 and 1.35 V | at least 80 dB | 85.4 | 78.9 (not met) | 69.5 (not met) | 79.7 (not met) | schematic |
 | OTA offset | systematic, magnitude | at most 2.4 mV | 0.026 | 0.036 | 0.074 | 0.052 | schematic |
 | OTA offset, mismatch | worst of 25 fixed-seed samples | at most 2.4 mV | | 1.91 | 1.94 | | schematic |
-| Comparator kickback | on va | at most 10 mV | 3.75 | 3.89 | 5.84 | 1.84 | schematic |
+| Kickback on va | both comparators and the overload detector strobed together, summed as on one node | at most 10 mV | 3.76 | 4.58 | 5.94 | 2.59 | schematic |
 | Comparator offset | systematic, magnitude | at most 20 mV | 0.055 | 0.055 | 0.043 | 0.079 | schematic |
 | Comparator offset, mismatch | worse of up and down, worst of 25 samples | at most 20 mV | | 6.62 | 7.93 | | schematic |
-| Model residue | worst residue against the transistors over the ramp and the fall where counts agree | at most 1% of a packet | 0.247 | 0.186 | 0.151 | 0.144 | model |
+| Model residue | worst residue against the transistors over the ramp and the fall where counts agree | at most 1% of a packet | 0.274 | 0.234 | 0.147 | 0.328 | model |
 | Model count | clocks whose counts differ over the ramp and the fall, less those within 2 mV of a threshold | at most 0 counts | 0 | 0 | 0 | 0 | model |
-| Input-referred noise (stretch) | .noise at va, no packet events, 100 kHz to 1 GHz, an estimate | at most 300 e- rms | 1167 | | | | extracted core |
-| Dynamic range (stretch) | 511 packets over the rms of 2000 two-sample dark readings of the model's noisy record | at least 110 dB | 108.35 | 108.41 | 96.27 | 94.89 | model |
+| Input-referred noise (stretch) | .noise at va, no packet events, 100 kHz to 1 GHz, an estimate | at most 300 e- rms | 1137 | | | | extracted core |
+| Dynamic range (stretch) | 511 packets over the rms of 2000 two-sample dark readings of the model's noisy record | at least 110 dB | 108.42 | 108.99 | 96.39 | 95.09 | model |
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
 figure is an estimate from .noise with the loop held between packet events. It leaves out the
@@ -274,15 +281,15 @@ The model carries it packet by packet (Model). Stretch rows are printed and gate
 
 The controller is judged by its RTL bench in Icarus and by the kit's stock OpenROAD flow for
 sky130hd, timed at the flow's slow and fast corners and at the cold slow corner with a 5% derate. The figures below come
-from the clean-clone CI run of commit d8a673c.
+from the clean-clone CI run of commit 16b50c4.
 
 | Parameter | Condition | Limit | Figure | Source |
 |---|---|---|---|---|
 | Failed checks | self-checking bench against a reference model | 0 | 0 | RTL |
 | Unknown outputs after reset | reset test | 0 | 0 | RTL |
 | Routing, DRC, antenna, slew and capacitance violations | routed, every timed corner | 0 | 0 | routed netlist |
-| Worst slack, slow corners | setup or hold at ss_100C_1v60 and ss_n40C_1v60, 5% derate | at least 0 ns | 0.749 | routed netlist |
-| Worst slack, fast corner | setup or hold, 5% derate | at least 0 ns | 0.235 | routed netlist |
+| Worst slack, slow corners | setup, hold, recovery or removal at ss_100C_1v60 and ss_n40C_1v60, 5% derate | at least 0 ns | 0.155 | routed netlist |
+| Worst slack, fast corner | setup, hold, recovery or removal, 5% derate | at least 0 ns | 0.117 | routed netlist |
 
 The shortest bench of each block was also run outside CI at seven crossings of the supply,
 temperature and process ranges that the four corners leave out (`make crossings`), and
@@ -300,20 +307,20 @@ corner on the extracted core with short noiseless decks (one column with the dum
 from sources, the comparators with va from a source, an AC run for the feedback factor, the
 OTA and .noise), runs the transistor ramp and a 20-clock fall beside them, and compares the
 model with both clock by clock. The figures below were printed by the model bench in the
-clean-clone CI run of commit c3a03c3, the same design as that of the tables above.
+clean-clone CI run of commit 16b50c4, the run of the tables above.
 
 | Parameter | Meaning | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| g (V/pC) | charge gain from S to va | 2.2368 | 1.9600 | 1.9600 | 2.5660 |
-| r_up, r_dn | packet ratios, up and down | 0.99901, 0.99845 | 0.99931, 0.99802 | 1.00000, 0.99946 | 0.99861, 0.99795 |
+| g (V/pC) | charge gain from S to va | 2.2389 | 1.9618 | 1.9616 | 2.5687 |
+| r_up, r_dn | packet ratios, up and down | 0.99928, 0.99952 | 0.99968, 0.99907 | 1.00009, 1.00061 | 0.99867, 0.99940 |
 | beta | feedback factor with plate A on S | 0.233 | 0.242 | 0.240 | 0.227 |
-| lag (ns) | va's lag behind a steady current | 7.17 | 6.56 | 9.07 | 8.37 |
-| carry (ns, up and down) | charge a packet carries off, per ampere flowing | 4.37, 4.19 | 4.10, 3.99 | 5.85, 5.69 | 5.12, 4.98 |
-| strobe edge, decision delay (ns) | clock edge to strobe, and the decision's offset from it | 10.84, -12.59 | 15.33, -13.61 | 16.70, -18.62 | 9.22, -11.63 |
-| vos_up, vos_dn (mV) | comparator thresholds from vrefp and vrefn at the decision | -0.140, -0.145 | -0.151, -0.047 | -0.140, -0.048 | -0.140, -0.143 |
-| dark current (pA) | junction at 0.9 V plus the core's own leakage into S | 2.8 | 2.1 | 5332 | 5327 |
-| qn, below band, dark shot, kT/C a packet (e-) | terms of the noise | 1167, 95, 141, 380 | 1281, 87, 130, 358 | 1447, 0, 6587, 468 | 1149, 0, 5750, 408 |
-| q_read (e-) | rms of 2000 two-sample dark readings | 1635 | 1853 | 7499 | 6702 |
+| lag (ns) | va's lag behind a steady programmed current | 11.25 | 10.42 | 14.90 | 13.02 |
+| carry (ns, up and down) | charge a packet carries off, per ampere flowing | 4.91, 4.79 | 4.49, 4.52 | 6.29, 6.12 | 5.68, 5.44 |
+| strobe edge, decision delay (ns) | clock edge to strobe, and the decision's offset from it | 10.84, -12.58 | 15.33, -14.44 | 16.70, -18.61 | 9.22, -11.61 |
+| vos_up, vos_dn (mV) | comparator thresholds from vrefp and vrefn at the decision | -0.140, -0.208 | -0.151, -0.116 | -0.140, -0.077 | -0.140, -0.216 |
+| dark current (pA) | junction at 0.9 V plus the core's own leakage into S | 2.0 | 2.4 | 5333 | 5332 |
+| qn, below band, dark shot, kT/C a packet (e-) | terms of the noise | 1137, 96, 119, 380 | 1242, 86, 139, 358 | 1407, 0, 6585, 467 | 1125, 0, 5749, 408 |
+| q_read (e-) | rms of 2000 two-sample dark readings | 1620 | 1732 | 7390 | 6545 |
 
 ## Curves
 
@@ -328,7 +335,8 @@ sample instants. It was made by `make ramp` on the redrawn core (design of c3a03
 The model against the transistors over the same ramp at tt: x = m + λ from both, and their
 difference. The model is driven by the photocurrent that the ramp deck programs and by the dark
 current measured at the corner, with its parameters from the model bench's block benches on
-the extracted core. It was made by `make model-params` on the redrawn core (design of c3a03c3).
+the extracted core. It was made by `make model-params` on the design of commit 16b50c4, with
+the overload detector on va.
 
 ![noise at tt](noise_tt.png)
 
@@ -363,15 +371,18 @@ it, the reset switch to the right of the array and the OTA beyond it.
 ## What is not met
 
 The items below stand in signoff/pending, and their figures come from the clean-clone CI run
-of commit d8a673c and from `make crossings`. No release is cut while a binding row or an
+of commit 16b50c4 and from `make crossings`. No release is cut while a binding row or an
 unbuilt part stands there. A stretch row is printed and gates nothing.
 
 | Item | Kind | Limit | Figure | Status |
 |---|---|---|---|---|
 | OTA DC gain over the swing | project row, every corner | at least 80 dB | 85.4, 78.9, 69.5, 79.7 dB at tt, ss_cold, ss_hot, ff_hot; 63.5 dB at ff, 1.62 V, 125 C | met at tt only |
 | Reset-loop phase margin at 1.8 uA of iref | crossing ss, 1.62 V, 125 C, low R and C | at least 45 deg | 44.15 deg | not met; met from about 1.85 uA |
-| Input-referred noise | stretch row, tt | at most 300 e- rms | 1167 at tt | not met |
-| Dynamic range | stretch row, model | at least 110 dB | 108.35, 108.41, 96.27, 94.89 dB at tt, ss_cold, ss_hot, ff_hot | not met |
+| Overload reads missed | project row, every corner | at most 0 reads | 1 at ss_hot and at ff_hot, 0 at tt and ss_cold | not met at two corners |
+| Overload fault | planted fault on overload_missed | caught | 4 missed reads at tt against 0, by hand; signoff cannot judge it while its row fails at two corners | pending |
+| CPU time of CI | whole .ci/run | at most 10,000 CPU-s | 15603 CPU-s | not met |
+| Input-referred noise | stretch row, tt | at most 300 e- rms | 1137 at tt | not met |
+| Dynamic range | stretch row, model | at least 110 dB | 108.42, 108.99, 96.39, 95.09 dB at tt, ss_cold, ss_hot, ff_hot | not met |
 
 At 1.62 V the OTA's output device has 0.27 V across it at va = 1.35 V, against a saturation
 voltage near 0.26 V at ss_hot, so the gain falls to 69.5 dB there. With a feedback factor
@@ -391,16 +402,22 @@ analysis there puts the floor of this OTA with a single-pole roll-off near 460 e
 needs a different OTA or a band-limited hold before the residue is sampled.
 
 A reading is the difference of two samples, so the .noise estimate enters it twice, and the
-dynamic range at tt is 108.35 dB. At 125 C it is bound by the photodiode's own dark current,
+dynamic range at tt is 108.42 dB. At 125 C it is bound by the photodiode's own dark current,
 about 5.3 nA from the kit's n+/p-well junction of the benches, whose shot noise over the
 1.0 to 1.3 ms that 511 packets take at 60 nA is 5,700 to 6,600 electrons, with the kT/C of the
 45 packets that it moves. That alone limits the range to about 97 dB whatever the macro does,
 so no design change was tried on it.
 
+At the first read after a step of the photocurrent from 75 to 450 nA, the loop's tracking
+error moves S by 3.6 to 3.9 mV at ss_hot and ff_hot, an error of about 1.3% of a packet in
+that reading, while va can still lie inside the detector's band, so olf comes one clock late.
+Three attempts are recorded in doc/failures/overload-tracking-error.rst; the remedy is about
+30% more gain-bandwidth in the drawn OTA.
+
 The step, ramp and model testbenches exceed the CPU budgets that the README gives under
 Benches, and so does the whole of CI. None was shortened, since the clocks that they simulate
-are what their rows judge.
+are what their rows judge. The overload detector about doubles the CPU time of a step run.
 
-The comparators, the bias and the phase generator are not drawn, and their figures come from
+The comparators, the overload detector, the bias and the phase generator are not drawn, and their figures come from
 schematics with estimated wire loads. Photocurrents above 60 nA, a vddd that differs from vdda,
 and clock frequencies other than 2 MHz are not simulated.
