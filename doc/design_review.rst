@@ -561,6 +561,15 @@ Detector load on vmid
   0.3 mV through the benches' 1 kohm as va moves. It costs about 0.13 points of disc at tt
   and ff_hot and raises the model's residue error, since the model holds vmid still.
 
+Kick bench
+  The kick of both comparators and the detector is summed in benches/kick.sp, four runs,
+  rather than in the comparator bench, whose offset search runs in 50 mismatch samples and
+  needs no detector. The two share one fixture of the comparators' inputs (finding 63).
+
+CPU time of CI
+  With the detector in every whole-circuit run, CI takes 14,480 to 15,603 CPU-s against the
+  plan's 10,000 (doc/failures/ci-cpu-time.rst); the item stands in signoff/pending.
+
 Changes found in stage 4
 ------------------------
 

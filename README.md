@@ -26,8 +26,7 @@ Integrator Design", IEEE Transactions on Circuits and Systems I, 59(7), 2012.
 ```
 
 The analog front end (cells/afe.spice) holds the core, two comparators, the overload detector,
-bias and phases. The
-core (cells/core.spice) holds the OTA, the packet network, Cf, the reset switch from va to S
+bias and phases. The core (cells/core.spice) holds the OTA, the packet network, Cf, the reset switch from va to S
 and the park switch that holds S at vmid in power-down. The core is drawn (layout/core.py) and
 every bench simulates its extracted netlist. The OTA's output leaves the core as ota_out,
 which afe.spice joins to va, so the loop bench can open the loop between two ports of the
@@ -56,7 +55,7 @@ The overload detector (cells/overload.spice) judges va just after the residue's 
 instant. A divider of eight equal poly units from va to vmid, tapped at 5/8 and compensated by
 a MIM across its upper units, is compared against vrefp and vrefn by two comparators of the
 ordinary kind, so it trips where va lies beyond vmid ± k·Vs with k = 1.6, a ratio that follows
-Vs. Its comparators are enabled 7 to 13 ns after the strobe falls, after the read instant and
+Vs. Its comparators are enabled 7 to 13 ns after clk falls, after the read instant and
 before the dump window opens, and reset when the strobe rises, with the loop's comparators.
 The controller registers the decision at the next falling edge into olf, a sticky flag cleared
 by pd and rst. olf marks a reading taken while va was beyond the range in which the loop holds
@@ -159,8 +158,8 @@ after pd falls, so wake reads 2.15 us at every corner, and the wake bench's seco
 4 ns before a falling edge, reads the same spread of va as the first.
 
 The shortest bench of every block also ran at seven crossings of the specification's ranges
-(`make crossings`, outside CI, on the design of c3a03c3), with the step bench at tt beside
-them. Of 140 row results, 135 are met. ota_gain is missed at four crossings (63.5 dB at ff,
+(`make crossings`, outside CI, on the design of c3a03c3, before the overload detector and the
+five reset edges; not run again on this design), with the step bench at tt beside them. Of 140 row results, 135 are met. ota_gain is missed at four crossings (63.5 dB at ff,
 1.62 V, 125 C), and pm_reset at 1.8 uA of iref reads 44.15 deg at ss, 1.62 V, 125 C with low
 resistors and capacitors; both are in signoff/pending. disc with low and with high resistors
 and capacitors at tt reads 0.056 and 0.073 %, against 0.066 % at tt. Four of the crossings
