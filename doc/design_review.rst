@@ -535,7 +535,7 @@ clean-clone CI run that the README names is cited.
    * - 63
      - Four StrongARMs kick va, and no budget covered their sum.
      - minor
-     - The comparator bench strobes both comparators with the detector beside them and
+     - The kick bench (benches/kick.sp) strobes both comparators with the detector beside them and
        reads the kick on va over every event of the cycle.
      - comparator_kick at every corner; strobe_margin on the step bench with the detector's
        load on the strobe.
