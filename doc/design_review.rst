@@ -567,7 +567,7 @@ Kick bench
   needs no detector. The two share one fixture of the comparators' inputs (finding 63).
 
 CPU time of CI
-  With the detector in every whole-circuit run, CI takes 14,480 to 15,603 CPU-s against the
+  With the detector in every whole-circuit run, CI takes 13,241 to 15,603 CPU-s against the
   plan's 10,000 (doc/failures/ci-cpu-time.rst); the item stands in signoff/pending.
 
 Changes found in stage 4

@@ -32,7 +32,9 @@ chain of its own was tried and not kept: the step bench at tt took 111.7 s again
 
 Status
 ------
-Open. CI's CPU time stands in signoff/pending with the figure of the last clean-clone run.
+Open. The clean-clone run of 2c064e1, with the kick bench and nothing else on the machine,
+took 1820 s of wall time and 13241 CPU-s, at least 6620 s of wall time on two cores. CI's CPU
+time stands in signoff/pending with that figure.
 Halving the step bench's cost needs a detector that is cheaper to simulate (one comparator
 for both thresholds, or a lighter latch) or fewer whole-circuit mismatch runs, and neither was
 attempted here.

@@ -64,7 +64,7 @@ the corners) or a pulse whose charge in one clock exceeds va's range.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 16b50c4 with an empty
+Every figure below comes from one `.ci/run` on a clean clone of commit 2c064e1 with an empty
 HOME, which ran `make test` (the controller's logic bench, 274 pytest tests and `signoff
 run` on signoff/core.toml and signoff/mimtally.toml) over the corners tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). The core is the
@@ -144,9 +144,10 @@ logic (16960 failed checks) and the missing Cp unit by disc (11.5 to 11.8 % at e
 The fourth, the overload detector held in power-down, aims at overload_missed, which fails
 without it at two corners, so signoff cannot judge it and it stands in signoff/pending; run
 by hand at tt it gives 4 missed reads against 0. Two stretch rows, which gate nothing, are not
-met: noise at tt, and dynamic_range at every corner. The whole `.ci/run` took 2161 s of wall
-time and 15603 s of CPU time on 8 cores, over both its 30 minutes and its 10,000 CPU-s
-(Benches, doc/failures/ci-cpu-time.rst).
+met: noise at tt, and dynamic_range at every corner. The whole `.ci/run` took 1820 s of wall
+time and 13241 s of CPU time on 8 cores, over both its 30 minutes and its 10,000 CPU-s
+(Benches, doc/failures/ci-cpu-time.rst). An earlier clean-clone run of 16b50c4, the same
+design, gave the same value of every row at every corner and sample.
 
 Against the stage before the detector, disc at tt reads 0.19 % instead of 0.07 %: the
 detector's divider returns up to 0.3 uA into vmid, which the benches' 1 kohm reference moves
@@ -378,9 +379,10 @@ took 33 s of analysis without the detector and 63 s with it (doc/failures/ci-cpu
 The ramp simulates 100 clocks of one column, and the model bench runs that ramp again beside
 its block decks and the 20-clock fall, since benches share no results. None was shortened,
 since the reset clocks, the six clocks of the step, the hundred of the ramp and the fall's
-down packets are what their rows judge. The whole of `.ci/run` on a clean clone took 2161 s
-of wall time and 15603 s of CPU time on 8 cores, over its 30 minutes and its 10,000 CPU-s;
-at that rate a machine of two cores would need over two hours, CI's limit, even with both cores busy throughout. The item stands in signoff/pending.
+down packets are what their rows judge. The whole of `.ci/run` on a clean clone took 1820 s
+of wall time and 13241 s of CPU time on 8 cores, over its 30 minutes and its 10,000 CPU-s;
+on a machine of two cores that is at least 6620 s of wall time, within CI's two hours only if
+both cores stay busy throughout. The item stands in signoff/pending.
 
 A sample instant is 5 ns before each falling edge of clk after ready, where λ pairs with the
 count before that edge. The ramp's miscount compares the total count since ready with

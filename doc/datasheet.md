@@ -208,7 +208,7 @@ clear; the flag comes one clock later (doc/failures/overload-tracking-error.rst)
 
 ### Timing characteristics
 
-The figures below come from the clean-clone CI run of commit 16b50c4.
+The figures below come from the clean-clone CI run of commit 2c064e1.
 
 | Parameter | Condition | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -224,7 +224,7 @@ The figures below come from the clean-clone CI run of commit 16b50c4.
 
 ## Electrical characteristics
 
-The figures below come from the clean-clone CI run of commit 16b50c4, which ran `signoff run`
+The figures below come from the clean-clone CI run of commit 2c064e1, which ran `signoff run`
 on signoff/mimtally.toml and signoff/core.toml. An empty cell is a corner at which the row is
 not run. "Extracted core" marks a bench whose deck holds the core as extracted from its layout
 (capacitance only) beside schematic comparators, bias and phases. "Schematic" marks a block
@@ -281,7 +281,7 @@ The model carries it packet by packet (Model). Stretch rows are printed and gate
 
 The controller is judged by its RTL bench in Icarus and by the kit's stock OpenROAD flow for
 sky130hd, timed at the flow's slow and fast corners and at the cold slow corner with a 5% derate. The figures below come
-from the clean-clone CI run of commit 16b50c4.
+from the clean-clone CI run of commit 2c064e1.
 
 | Parameter | Condition | Limit | Figure | Source |
 |---|---|---|---|---|
@@ -307,7 +307,7 @@ corner on the extracted core with short noiseless decks (one column with the dum
 from sources, the comparators with va from a source, an AC run for the feedback factor, the
 OTA and .noise), runs the transistor ramp and a 20-clock fall beside them, and compares the
 model with both clock by clock. The figures below were printed by the model bench in the
-clean-clone CI run of commit 16b50c4, the run of the tables above.
+clean-clone CI run of commit 2c064e1, the run of the tables above.
 
 | Parameter | Meaning | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -371,7 +371,7 @@ it, the reset switch to the right of the array and the OTA beyond it.
 ## What is not met
 
 The items below stand in signoff/pending, and their figures come from the clean-clone CI run
-of commit 16b50c4 and from `make crossings`. No release is cut while a binding row or an
+of commit 2c064e1 and from `make crossings`. No release is cut while a binding row or an
 unbuilt part stands there. A stretch row is printed and gates nothing.
 
 | Item | Kind | Limit | Figure | Status |
@@ -380,7 +380,7 @@ unbuilt part stands there. A stretch row is printed and gates nothing.
 | Reset-loop phase margin at 1.8 uA of iref | crossing ss, 1.62 V, 125 C, low R and C | at least 45 deg | 44.15 deg | not met; met from about 1.85 uA |
 | Overload reads missed | project row, every corner | at most 0 reads | 1 at ss_hot and at ff_hot, 0 at tt and ss_cold | not met at two corners |
 | Overload fault | planted fault on overload_missed | caught | 4 missed reads at tt against 0, by hand; signoff cannot judge it while its row fails at two corners | pending |
-| CPU time of CI | whole .ci/run | at most 10,000 CPU-s | 15603 CPU-s | not met |
+| CPU time of CI | whole .ci/run | at most 10,000 CPU-s | 13241 CPU-s | not met |
 | Input-referred noise | stretch row, tt | at most 300 e- rms | 1137 at tt | not met |
 | Dynamic range | stretch row, model | at least 110 dB | 108.42, 108.99, 96.39, 95.09 dB at tt, ss_cold, ss_hot, ff_hot | not met |
 
