@@ -198,10 +198,10 @@ registers the decision at the next falling edge into olf, which stays set until 
 | k, upper and lower trip | a staircase of nine levels of va from 1.40 to 1.80·Vs, so each trip is known to within 0.0125 near 1.6 | 1.588, 1.613 | 1.588, 1.613 | 1.588, 1.588 | 1.587, 1.612 | schematic |
 | k, mismatch | 25 samples, least and greatest of the trip farther from 1.6 | | 1.563 to 1.638 | 1.526 to 1.675 | 1.525 to 1.674 | schematic |
 
-A reading taken while olf is set may be low by any amount, and should be treated as at least
-the largest reading of the range. olf is never set in ordinary operation: the overload bench
-holds 75 nA (1.25 times full scale) for four clocks in the worst phase, va 15 mV inside a
-threshold at a decision, with no flag at any corner. At the first read after a step to 450 nA,
+A reading taken while olf is set may be low by any amount, so it bounds the light from below
+only. olf was set in no run of ordinary operation: the ramp to 60 nA at every corner, and the
+overload bench's four clocks at 75 nA (1.25 times full scale) in the worst phase, va 15 mV
+inside a threshold at a decision, in both directions at every corner. At the first read after a step to 450 nA,
 however, the loop's tracking error moves S by 3.6 to 3.9 mV at ss_hot and ff_hot while va may
 still lie inside the band, and that read carries an error of about 1.3% of a packet with olf
 clear; the flag comes one clock later (doc/failures/overload-tracking-error.rst).
