@@ -37,18 +37,18 @@ Attempts
 --------
 1. The plan's detector, k = 1.6 and a divider compensated flat by a 116 fF MIM (the detector
    as built): missed one read at ss_hot and one at ff_hot, as above.
-2. A lead in the divider: the MIM across the upper units enlarged to about 400 fF, so that
+2. A phase advance in the divider: the MIM across the upper units enlarged to about 400 fF, so that
    the tap runs ahead of va by about 60 ns of its slope and the detector judges where va is
    heading. ss_hot then flagged its read (0 missed), but ff_hot still missed its read (S
    -3.91 mV), where va lay 0.24·Vs under the threshold. No false flag at 75 nA at either.
-3. A larger lead, the MIM enlarged to about 590 fF: ff_hot still missed the same read
+3. A larger advance, the MIM enlarged to about 590 fF: ff_hot still missed the same read
    (S -3.91 mV), again with no false flag at 75 nA. The tap's own capacitance and the
-   comparators' inputs take part of the lead that the MIM alone would give.
+   comparators' inputs take part of the advance that the MIM alone would give.
 
 Attempts 2 and 3 were run at ff_hot (and 2 at ss_hot) in a scratch copy of the project and
 not kept.
 
-A lead large enough for ff_hot leaves the read at 75 nA in the worst phase (1.514·Vs at
+An advance large enough for ff_hot leaves the read at 75 nA in the worst phase (1.514·Vs at
 ff_hot, rising at 0.69·Vs/us) within about 0.01·Vs of the threshold, less than the detector's
 offset under mismatch, so it would trade the missed read for false flags. Raising the loop's
 gain-bandwidth by about 30%, so that S moves by less than 3 mV more at 450 nA than at 75 nA,

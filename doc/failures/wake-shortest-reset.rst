@@ -37,7 +37,7 @@ synchroniser among them, so reset lasts four whole clocks after the first edge. 
 reset is 2.0 us and the first of the three sample instants comes 1.0 us after the release;
 the longest wake is 2.5 us, inside the specification's 5 us. The benches release pd 500 ns
 earlier where they had room (ramp, power, fall) or run 500 ns longer (step, overload, wake).
-A faster start of the bias, a brief precharge of nbias toward its working level, was the
+A faster start of the bias, a short precharge of nbias toward its working level, was the
 other way and was not tried.
 
 Status
