@@ -155,8 +155,9 @@ by up to 0.3 mV as va moves, and the packet's precharge and S follow vmid. The m
 holds vmid still, reads 0.15 to 0.33 % of a packet off the transistors, where the same model
 bench read 0.04 to 0.16 % on the column without the detector (runs made while the model's lag
 was repaired, doc/failures/model-lag-sense.rst). Ready now comes at the fifth falling edge
-after pd falls, so wake reads 2.15 us at every corner, and the wake bench's second release,
-4 ns before a falling edge, reads the same spread of va as the first.
+after pd falls, so wake reads 2.15 us at every corner for a release 100 ns after a rising edge,
+and a release just after a falling edge waits almost five whole clocks. The wake bench's second
+release, 4 ns before a falling edge, reads the same spread of va as the first.
 
 The shortest bench of every block also ran at seven crossings of the specification's ranges
 (`make crossings`, outside CI, on the design of c3a03c3, before the overload detector and the
@@ -357,7 +358,7 @@ faults included.
 | step | two columns with 60 nA out of and into S, six clocks after ready | disc_pct (worse of disc_up_pct and disc_dn_pct), disc_signed_pct with disc_up_signed_pct and disc_dn_signed_pct, settle_pct (worse of up and down), strobe_margin_ns, window_margin_ns, olf_clocks | 83 s | 95 |
 | overload | two columns placed 15 mV inside a threshold at a decision, four clocks at 75 nA, then 450 nA (out of S in one, into S in the other) | false_clocks, missed_reads, each instance's read by read | 92 s | 4 |
 | loop | AC loop gain at the OTA output by Tian's double injection: Cp off S, plate A on S, plate B on S, reset switch closed; the detector on va | pm_deg, pm_reset_deg, loop_bw_mhz, reset_switch_ohm, each configuration's figures | 12 s | 12 |
-| wake | 3 us of power-down, release after a rising edge; 1.65 us of power-down, release 4 ns before a falling edge | wake_us, wake_va_spread_mv, each release's ready, bias and iref settling, olf_clocks | 36 s | 4 |
+| wake | 3 us of power-down, release 100 ns after a rising edge; 1.65 us of power-down, release 4 ns before a falling edge | wake_us, wake_va_spread_mv, each release's ready, bias and iref settling, olf_clocks | 36 s | 4 |
 | power | 9.6 us of power-down with the clock running, then 20 clocks at 60 nA | pd_ua, active_uw, olf_clocks | 75 s | 2 |
 | noise | .noise at va with no packet events, 100 kHz to 1 GHz, times the feedback capacitance that an AC run of the same deck measures | cf_ff, qn_e | 4 s | 1 |
 | ota | OTA schematic alone with its loads, gain at va = 0.45, 0.9 and 1.35 V | ota_gain_db (the least), ota_gain_lo_db, ota_gain_mid_db, ota_gain_hi_db, ota_offset_mv, loop and reset margins, ota_idd_ua | 5 s | 54 |

@@ -21,7 +21,7 @@ packet moves va by one residue span. The technique follows M. D. Bryant et al., 
 | Count | 10-bit two's complement, -512 to +511, saturating, sticky overflow flag |
 | Full scale | 511 packets (61 pC), about 1 ms of 60 nA |
 | Photocurrent | 0 to 60 nA, simulated |
-| Core, drawn | 157.8 x 57.6 um (9088 um2) |
+| Core, drawn | 183.8 x 82.5 um (15165 um2) |
 
 The analog front end (afe, cells/afe.spice) holds the core, two comparators, the overload
 detector, the bias and the phase generator. The core (cells/core.spice, drawn by layout/core.py) holds the OTA, the packet
@@ -173,8 +173,9 @@ iref path and pulls nbias to vss, the OTA is off and the park switch holds S at 
 may keep running. After pd falls, the bias restarts, the OTA settles va to its reset level
 through the closed reset switch, and the controller raises ready at the fifth falling edge of
 clk after pd falls, so that reset lasts four whole clocks after the first edge wherever pd
-falls. pd's release reaches the registers through two flops on the falling edge. Timing of the
-routed controller puts their uncertain window 0.3 to 1.4 ns after an edge, so where pd falls
+falls. A release just after a falling edge waits almost five whole clocks for ready. pd's
+release reaches the registers through two flops on the falling edge. Timing of the routed
+controller puts their uncertain window 0.3 to 1.4 ns after an edge, so where pd falls
 that close after an edge, ready may come one edge early, after a reset of four clocks less
 about a ns. pd cuts a dump at once, without waiting for the clock.
 
@@ -218,7 +219,7 @@ The figures below come from the clean-clone CI run of commit 2c064e1.
 | Window margin | falling edge to dump switch closing, at the switch gates | at least 10 ns | 18.4 | 25.6 | 28.2 | 15.9 | extracted core |
 | Comparator decision | 1 mV overdrive at 0.6 and 1.2 V | at most 20 ns | 0.87 | 1.48 | 1.29 | 0.65 | schematic |
 | Bias settling | pd fall to nbias within 1 mV of final | at most 1 us | 0.50 | 0.49 | 0.56 | 0.54 | schematic |
-| Wake-up | pd fall to the latest of ready, nbias within 1 mV and va settled (a spread of at most 1 mV over the sample instants of the last three clocks in reset), the worse of a release after a rising edge and one 4 ns before a falling edge | at most 5 us | 2.15 | 2.15 | 2.15 | 2.15 | extracted core |
+| Wake-up | pd fall to the latest of ready, nbias within 1 mV and va settled (a spread of at most 1 mV over the sample instants of the last three clocks in reset), the worse of a release 100 ns after a rising edge and one 4 ns before a falling edge | at most 5 us | 2.15 | 2.15 | 2.15 | 2.15 | extracted core |
 | Spread of va at the end of reset | as above, the worse release | at most 1 mV | 0.0000 | 0.0021 | 0.0001 | 0.0002 | extracted core |
 | Overload detector decision | falling edge to the detector's enable | at least 5 ns | 8.48 | 11.95 | 12.56 | 7.10 | schematic |
 
